@@ -1,0 +1,57 @@
+prism-biquad output offset, supply current and headroom
+.include fixture.spice
+isensor vpin iin dc 10u
+.save i(vload) i(vdd) v(iin) v(xdut.xbias.ref)
+
+.control
+set num_threads=1
+
+op
+if v(xdut.xbias.ref) < 0.05
+  echo "error: bias reference is in its zero state"
+  quit 1
+end
+
+* headroom of the bias sources and signal copies, vds - vdsat
+let margin_na_v = abs(@m.xdut.xcore.xlossy.xmna1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmna1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let margin_pb_v = abs(@m.xdut.xcore.xlossless.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossless.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin_pc_v = abs(@m.xdut.xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy = vector(9)
+let copy[0] = abs(@m.xdut.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let copy[1] = abs(@m.xdut.xcore.xlossy.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy[2] = abs(@m.xdut.xcore.xlossy.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let copy[3] = abs(@m.xdut.xcore.xlossless.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossless.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy[4] = abs(@m.xdut.xcore.xlossless.xmnf.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossless.xmnf.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let copy[5] = abs(@m.xdut.xcore.xlossless.xmno.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossless.xmno.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let copy[6] = abs(@m.xdut.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy[7] = abs(@m.xdut.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy[8] = abs(@m.xdut.xcore.xlossy.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin_copy_v = vecmin(copy)
+let margins = vector(4)
+let margins[0] = margin_copy_v
+let margins[1] = margin_na_v
+let margins[2] = margin_pb_v
+let margins[3] = margin_pc_v
+let margin_v = vecmin(margins)
+echo "margin_na_v = $&margin_na_v"
+echo "margin_pb_v = $&margin_pb_v"
+echo "margin_pc_v = $&margin_pc_v"
+echo "margin_copy_v = $&margin_copy_v"
+echo "margin_v = $&margin_v"
+
+* settle from the operating point, then average
+let vpin_op = v(iin)
+alter vpin dc = vpin_op
+tran 20n 60u
+if v(xdut.xbias.ref)[length(time) - 1] < 0.05
+  echo "error: bias reference is in its zero state"
+  quit 1
+end
+meas tran iload_avg avg i(vload) from=50u to=60u
+meas tran idd_avg avg i(vdd) from=50u to=60u
+let offset_na = (iload_avg - 10u) * 1e9
+let idd_ua = -idd_avg * 1e6
+echo "offset_na = $&offset_na"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,24 @@
+prism-biquad output noise
+.include fixture.spice
+isensor vpin iin dc 10u ac 1
+
+* load current as a voltage, 1 V per A
+hsense sense 0 vload 1
+
+.control
+set num_threads=1
+
+op
+if v(xdut.xbias.ref) < 0.05
+  echo "error: bias reference is in its zero state"
+  quit 1
+end
+let vpin_op = v(iin)
+alter vpin dc = vpin_op
+
+noise v(sense) isensor dec 20 1k 10meg
+setplot noise2
+let out_na = onoise_total * 1e9
+echo "out_na = $&out_na"
+.endc
+.end

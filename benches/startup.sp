@@ -1,0 +1,43 @@
+prism-biquad start-up from a supply ramp
+.include ../cells/biquad.spice
+
+* blocks wired as in prism_biquad, so that the kick reaches nbias
+XBIAS vdd 0 vdd vdd vdd 0 nbias pbias bias_cgm
+XIN 0 iin a input_buffer
+XCORE vdd 0 a c nbias pbias biquad
+XADD vdd 0 c a iout pbias out_adder
+CWA a 0 20f
+CWC c 0 20f
+
+* two supply ramps of 100 us, default trim code 0111 strapped to the supply
+vdd vdd 0 pwl(0 0 100u {vdd} 200u {vdd} 210u 0 260u 0 360u {vdd} 460u {vdd})
+
+* kick of the second ramp only
+ikick 0 nbias pulse(0 2u 360u 100n 100n 5u 1)
+
+* sensor and load
+isensor vpin iin dc 10u
+rsensor iin vpin 200k
+csensor iin vpin 1p
+vpin vpin 0 1
+vload iout load 0
+XLOAD load load 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+.save v(xbias.ref) i(vload)
+
+.control
+set num_threads=1
+tran 50n 460u uic
+meas tran vref_ramp find v(xbias.ref) at=200u
+meas tran vref_kicked find v(xbias.ref) at=460u
+meas tran iload_ramp find i(vload) at=200u
+let iload_ramp_ua = iload_ramp * 1e6
+echo "iload_ramp_ua = $&iload_ramp_ua"
+if vref_kicked < 0.05
+  echo "error: the kicked ramp left the bias dead"
+  quit 1
+end
+let iref_pct = 100 * vref_ramp / vref_kicked
+echo "iref_pct = $&iref_pct"
+.endc
+.end

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+# Step settling figure
+
+import argparse
+import math
+import os
+import sys
+
+import measure
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Settling time of the load current after an input step.")
+    parser.add_argument("--step-time", type=float, required=True, help="time of the input step in s")
+    parser.add_argument("--file", default="step.dat", help="data file in SIGNOFF_DIR")
+    args = parser.parse_args()
+
+    try:
+        # read the record from the run folder
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise measure.MeasureError("SIGNOFF_DIR is not set")
+        path = os.path.join(folder, args.file)
+        data = measure.read_wrdata(path, ["time", "iload"])
+        print(f"step_post: read {path}, {len(data['time'])} points", file=sys.stderr)
+
+        # settle to 1% of the step
+        settle = measure.settle_time(data["time"], data["iload"], args.step_time)
+        figures = {"settle_us": settle * 1e6}
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise measure.MeasureError(f"{name} is not a finite number ({value})")
+    except measure.MeasureError as error:
+        print(f"step_post: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

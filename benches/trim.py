@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+# Trim search and f0 drift
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+
+import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CODES = range(16)
+DEFAULT_CODE = 7
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# bias sources and signal copies whose vds - vdsat is held at the picked code
+HEADROOM_DEVICES = [
+    "xcore.xlossy.xmna1.msky130_fd_pr__nfet_g5v0d10v5",
+    "xcore.xlossless.xmpb1.msky130_fd_pr__pfet_g5v0d10v5",
+    "xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5",
+    "xin.xmc.msky130_fd_pr__nfet_g5v0d10v5",
+    "xcore.xlossy.xmpd.msky130_fd_pr__pfet_g5v0d10v5",
+    "xcore.xlossy.xmpc.msky130_fd_pr__pfet_g5v0d10v5",
+    "xcore.xlossy.xmnc.msky130_fd_pr__nfet_g5v0d10v5",
+    "xcore.xlossless.xmpc.msky130_fd_pr__pfet_g5v0d10v5",
+    "xcore.xlossless.xmnf.msky130_fd_pr__nfet_g5v0d10v5",
+    "xcore.xlossless.xmno.msky130_fd_pr__nfet_g5v0d10v5",
+    "xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5",
+    "xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5",
+]
+MARGIN = re.compile(r"^margin code (\d+) = (\S+)$")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise measure.MeasureError(f"{name} is not set")
+    return value
+
+
+def margin_lines(code):
+    lines = [f"let margins = vector({len(HEADROOM_DEVICES)})"]
+    for index, device in enumerate(HEADROOM_DEVICES):
+        probe = f"@m.xdut.{device}"
+        lines.append(f"let margins[{index}] = abs({probe}[vds]) - abs({probe}[vdsat])")
+    lines += ["let margin = vecmin(margins)", f'echo "margin code {code} = $&margin"']
+    return lines
+
+
+def sweep_lines(label, temp, vdd, margins):
+    lines = [f"* sweep {label} at {temp:g} C, {vdd:g} V", f"option temp={temp:g}", f"alter vdd dc = {vdd:g}"]
+    for code in CODES:
+        lines += [f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(4)]
+        lines += [
+            "op",
+            "if v(xdut.xbias.ref) < 0.05",
+            f'  echo "error: bias reference dead at code {code}"',
+            "  quit 1",
+            "end",
+            *(margin_lines(code) if margins else []),
+            "let vpin_op = v(iin)",
+            "alter vpin dc = vpin_op",
+            "ac dec 50 100 100meg",
+            "let iload = i(vload)",
+            f"wrdata {label}_{code}.dat iload",
+            "",
+        ]
+    return lines
+
+
+def write_deck(folder, sweeps):
+    lines = [
+        "prism-biquad trim sweep",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}",
+        "isensor vpin iin dc 10u ac 1",
+        ".save i(vload) v(iin) v(xdut.xbias.ref)",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+    ]
+    for label, temp, vdd in sweeps:
+        lines += sweep_lines(label, temp, vdd, margins=label == "corner")
+    lines += [".endc", ".end", ""]
+    path = os.path.join(folder, "sweep.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    return path
+
+
+def run_ngspice(folder, deck):
+    # run in the run folder so that its .spiceinit and data files are used
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "sweep.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.strip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise measure.MeasureError(f"ngspice failed (exit {result.returncode}), see {folder}/sweep.log")
+    return result.stdout
+
+
+def read_margins(log):
+    margins = {}
+    for line in log.splitlines():
+        match = MARGIN.match(line.strip())
+        if match:
+            margins[int(match.group(1))] = float(match.group(2))
+    if sorted(margins) != list(CODES):
+        raise measure.MeasureError(f"headroom printed for codes {sorted(margins)}, expected 0 to 15")
+    return margins
+
+
+def read_f0s(folder, label):
+    f0s = []
+    for code in CODES:
+        data = measure.read_wrdata(os.path.join(folder, f"{label}_{code}.dat"), ["frequency", "iload", "iload"])
+        f0s.append(measure.ac_figures(data["frequency"], data["iload"])[2])
+    return f0s
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Sweep the trim code, pick it at 27 C and 3.3 V.")
+    parser.add_argument("mode", choices=["trim", "drift"])
+    args = parser.parse_args()
+    start = time.monotonic()
+
+    try:
+        folder = environment("SIGNOFF_DIR")
+        sweeps = [("trim", TRIM_TEMP, TRIM_VDD)]
+        if args.mode == "drift":
+            sweeps.append(("corner", float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD"))))
+        deck = write_deck(folder, sweeps)
+        print(f"trim: {len(sweeps) * len(CODES)} ac runs in one ngspice session", file=sys.stderr)
+        log = run_ngspice(folder, deck)
+
+        # pick the code at 27 C and 3.3 V
+        f0s = read_f0s(folder, "trim")
+        for code, f0 in zip(CODES, f0s):
+            print(f"trim: code {code:2d} f0 {f0 / 1e3:8.2f} kHz", file=sys.stderr)
+        code, error_pct = measure.pick_code(list(CODES), f0s)
+        figures = {"code": code}
+        if args.mode == "trim":
+            low, high, step = measure.trim_span(list(CODES), f0s, DEFAULT_CODE)
+            figures.update(f0_error_pct=error_pct, f0_khz=f0s[code] / 1e3,
+                           f0_ratio_code0=low, f0_ratio_code15=high, step_max_pct=step)
+        else:
+            # judge the trimmed part at the corner's temperature and supply
+            data = measure.read_wrdata(os.path.join(folder, f"corner_{code}.dat"), ["frequency", "iload", "iload"])
+            dc_gain_db, peaking_db, f0 = measure.ac_figures(data["frequency"], data["iload"])
+            figures.update(f0_drift_pct=measure.drift_pct(f0, f0s[code]), f0_khz=f0 / 1e3,
+                           dc_gain_db=dc_gain_db, peaking_db=peaking_db, margin_v=read_margins(log)[code])
+    except (measure.MeasureError, ValueError) as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"trim: {args.mode} took {time.monotonic() - start:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,26 @@
+* Lossless integrator, Type II
+.subckt int_lossless vdd vss in out pbias
+
+* input diode at B, copy into the state node X2
+* Vov near 0.45 V at 25 uA
+XMPD in in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=43 l=6 ad=12.47 as=12.47 pd=86.58 ps=86.58
+XMPC x2 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=43 l=6 ad=12.47 as=12.47 pd=86.58 ps=86.58
+
+* state diode with C2
+XMND x2 x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XC2 x2 vss sky130_fd_pr__cap_mim_m3_1 w=155 l=155
+
+* loss-cancelling copy back into B, output copy
+XMNF in x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XMNO out x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
+
+* P_B bias source, four pbias units at 5 uA
+XMPB1 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMPB2 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMPB3 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMPB4 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* wire load
+CW1 x2 vss 20f
+
+.ends int_lossless
