@@ -1,0 +1,33 @@
+# prism-biquad
+
+CONFIG := signoff/prism_biquad.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+BENCHES := ac dc tran step startup trim drift noise
+SIM := build/signoff/prism_biquad.sim
+
+.PHONY: main test pytest signoff $(BENCHES)
+
+# whole filter at tt, figures and plots
+main:
+	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) tran --corner tt
+	python3 benches/plot_main.py --ac $(SIM).ac/spec/ac/tt/ac.dat --tran $(SIM).tran/spec/tran/tt/tran.dat --out doc/plots
+
+# unit tests, then every configuration
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# one bench at one corner, e.g. make step CORNER=slow_cold
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
