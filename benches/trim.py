@@ -54,8 +54,8 @@ def margin_lines(code):
 def sweep_lines(label, temp, vdd, margins):
     lines = [f"* sweep {label} at {temp:g} C, {vdd:g} V", f"option temp={temp:g}", f"alter vdd dc = {vdd:g}"]
     for code in CODES:
-        lines += [f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(4)]
         lines += [
+            *code_lines(code, vdd),
             "op",
             "if v(xdut.xbias.ref) < 0.05",
             f'  echo "error: bias reference dead at code {code}"',
@@ -72,39 +72,74 @@ def sweep_lines(label, temp, vdd, margins):
     return lines
 
 
-def write_deck(folder, sweeps):
+def code_lines(code, vdd):
+    return [f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(4)]
+
+
+def tone_lines(code, vdd):
+    return [
+        *code_lines(code, vdd),
+        *settle_lines(),
+        "tran 10n 130u 0 10n",
+        "let iload = i(vload)",
+        "wrdata tone.dat iload",
+    ]
+
+
+def step_lines(code, vdd):
+    return [
+        *code_lines(code, vdd),
+        *settle_lines(),
+        "tran 5n 30u 0 5n",
+        "let iload = i(vload)",
+        "wrdata step.dat iload",
+    ]
+
+
+def settle_lines():
+    return [
+        "op",
+        "if v(xdut.xbias.ref) < 0.05",
+        '  echo "error: bias reference dead"',
+        "  quit 1",
+        "end",
+        "let vpin_op = v(iin)",
+        "alter vpin dc = vpin_op",
+    ]
+
+
+def run_deck(folder, name, source, body):
     lines = [
-        "prism-biquad trim sweep",
+        f"prism-biquad {name}",
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}",
-        "isensor vpin iin dc 10u ac 1",
+        source,
         ".save i(vload) v(iin) v(xdut.xbias.ref)",
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "",
+        *body,
+        ".endc",
+        ".end",
+        "",
     ]
-    for label, temp, vdd in sweeps:
-        lines += sweep_lines(label, temp, vdd, margins=label == "corner")
-    lines += [".endc", ".end", ""]
-    path = os.path.join(folder, "sweep.sp")
-    with open(path, "w") as handle:
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
         handle.write("\n".join(lines))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    return path
 
-
-def run_ngspice(folder, deck):
     # run in the run folder so that its .spiceinit and data files are used
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "sweep.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.strip().lower().startswith("error")]
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines() if line.strip().lower().startswith("error")]
     if result.returncode != 0 or errors:
-        raise measure.MeasureError(f"ngspice failed (exit {result.returncode}), see {folder}/sweep.log")
+        raise measure.MeasureError(f"ngspice failed on {name} (exit {result.returncode}), see {folder}/{name}.log")
     return result.stdout
 
 
@@ -135,12 +170,16 @@ def main():
 
     try:
         folder = environment("SIGNOFF_DIR")
+        temp = float(environment("SIGNOFF_TEMP"))
+        vdd = float(environment("SIGNOFF_VDD"))
         sweeps = [("trim", TRIM_TEMP, TRIM_VDD)]
         if args.mode == "drift":
-            sweeps.append(("corner", float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD"))))
-        deck = write_deck(folder, sweeps)
+            sweeps.append(("corner", temp, vdd))
+        body = []
+        for label, sweep_temp, sweep_vdd in sweeps:
+            body += sweep_lines(label, sweep_temp, sweep_vdd, margins=label == "corner")
         print(f"trim: {len(sweeps) * len(CODES)} ac runs in one ngspice session", file=sys.stderr)
-        log = run_ngspice(folder, deck)
+        log = run_deck(folder, "sweep", "isensor vpin iin dc 10u ac 1", body)
 
         # pick the code at 27 C and 3.3 V
         f0s = read_f0s(folder, "trim")
@@ -158,6 +197,16 @@ def main():
             dc_gain_db, peaking_db, f0 = measure.ac_figures(data["frequency"], data["iload"])
             figures.update(f0_drift_pct=measure.drift_pct(f0, f0s[code]), f0_khz=f0 / 1e3,
                            dc_gain_db=dc_gain_db, peaking_db=peaking_db, margin_v=read_margins(log)[code])
+
+            # run the tone and the step at the picked code
+            print(f"trim: tone and step at code {code}, {temp:g} C, {vdd:g} V", file=sys.stderr)
+            run_deck(folder, "tone", "isensor vpin iin dc 10u sin(10u 5u 100k)", tone_lines(code, vdd))
+            tone = measure.read_wrdata(os.path.join(folder, "tone.dat"), ["time", "iload"])
+            _, amplitude, thd_db = measure.tone(tone["time"], tone["iload"], 100e3, 10)
+            run_deck(folder, "step", "isensor vpin iin dc 10u pulse(10u 11u 20u 10n 10n 1 2)", step_lines(code, vdd))
+            step = measure.read_wrdata(os.path.join(folder, "step.dat"), ["time", "iload"])
+            figures.update(gain_db=measure.gain_db(amplitude, 5e-6), thd_db=thd_db,
+                           settle_us=measure.settle_time(step["time"], step["iload"], 20e-6) * 1e6)
     except (measure.MeasureError, ValueError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
