@@ -10,7 +10,7 @@ set wr_vecnames
 
 * refuse a dead bias, which would still pass the sensor current
 op
-if v(xdut.xbias.ref) < 0.05
+if v(xdut.xbias.ref) < 5e-3
   echo "error: bias reference is in its zero state"
   quit 1
 end

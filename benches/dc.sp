@@ -7,7 +7,7 @@ isensor vpin iin dc 10u
 set num_threads=1
 
 op
-if v(xdut.xbias.ref) < 0.05
+if v(xdut.xbias.ref) < 5e-3
   echo "error: bias reference is in its zero state"
   quit 1
 end
@@ -43,7 +43,7 @@ echo "margin_v = $&margin_v"
 let vpin_op = v(iin)
 alter vpin dc = vpin_op
 tran 20n 60u
-if v(xdut.xbias.ref)[length(time) - 1] < 0.05
+if v(xdut.xbias.ref)[length(time) - 1] < 5e-3
   echo "error: bias reference is in its zero state"
   quit 1
 end

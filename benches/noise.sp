@@ -9,7 +9,7 @@ hsense sense 0 vload 1
 set num_threads=1
 
 op
-if v(xdut.xbias.ref) < 0.05
+if v(xdut.xbias.ref) < 5e-3
   echo "error: bias reference is in its zero state"
   quit 1
 end

@@ -33,7 +33,7 @@ meas tran vref_kicked find v(xbias.ref) at=460u
 meas tran iload_ramp find i(vload) at=200u
 let iload_ramp_ua = iload_ramp * 1e6
 echo "iload_ramp_ua = $&iload_ramp_ua"
-if vref_kicked < 0.05
+if vref_kicked < 5e-3
   echo "error: the kicked ramp left the bias dead"
   quit 1
 end

@@ -9,7 +9,7 @@ set wr_singlescale
 set wr_vecnames
 
 op
-if v(xdut.xbias.ref) < 0.05
+if v(xdut.xbias.ref) < 5e-3
   echo "error: bias reference is in its zero state"
   quit 1
 end

@@ -2,6 +2,7 @@
 # Trim search and f0 drift
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -57,7 +58,7 @@ def sweep_lines(label, temp, vdd, margins):
         lines += [
             *code_lines(code, vdd),
             "op",
-            "if v(xdut.xbias.ref) < 0.05",
+            "if v(xdut.xbias.ref) < 5e-3",
             f'  echo "error: bias reference dead at code {code}"',
             "  quit 1",
             "end",
@@ -99,7 +100,7 @@ def step_lines(code, vdd):
 def settle_lines():
     return [
         "op",
-        "if v(xdut.xbias.ref) < 0.05",
+        "if v(xdut.xbias.ref) < 5e-3",
         '  echo "error: bias reference dead"',
         "  quit 1",
         "end",
@@ -148,7 +149,13 @@ def read_margins(log):
     for line in log.splitlines():
         match = MARGIN.match(line.strip())
         if match:
-            margins[int(match.group(1))] = float(match.group(2))
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise measure.MeasureError(f"unreadable headroom line {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise measure.MeasureError(f"non-finite headroom in {line.strip()!r}")
+            margins[int(match.group(1))] = value
     if sorted(margins) != list(CODES):
         raise measure.MeasureError(f"headroom printed for codes {sorted(margins)}, expected 0 to 15")
     return margins

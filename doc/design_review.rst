@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design by reading, and a second set of cases was read against the plan and the specification later. The trim and adder change that followed the first simulations was reviewed again by one fresh reviewer, by reading only. Each finding below has its failing case, its severity, the fix (or the reason for none) and the bench, row or run of this project that covers it. All figures come from the schematic. Those marked "full run" come from ``signoff run signoff/prism_biquad.toml`` as started by ``make test``; those marked "hand run" come from the single command given with them.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 22 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Mirror-node poles near 10 f0 at tt (4 to 6 ns a gate at A, B, C) make the loop peak up to 1.15 dB at slow_cold and move the -3 dB frequency 10 % from 1/sqrt(t1 t2).
+     - blocks model_f0, risks peaking
+     - Loop designed loaded. C1 and C2 set from an ac run of the whole filter. f0 is the -3 dB frequency in every bench.
+     - ac bench at every corner (full run, default code): f0 1010 kHz and peaking 0.29 dB at tt, 884 kHz and 0.29 dB at slow_cold, 1160 kHz and 0.33 dB at fast_hot. Mismatch peaking at most 0.32 dB. step at most 1.34 us. The model bench is not built yet.
+   * - 2
+     - At ff, res low, 125 C the N_C sink on ``iout`` leaves saturation, and at 2.97 V node A sits at N_A's Vdsat.
+     - misses dc_gain and function_corners
+     - N_C removed. P_C sources into the adder diode. Bias sources and pMOS mirrors at Vov at most 0.5 V at tt and default code.
+     - dc bench vds - vdsat, hand run ``signoff sim signoff/prism_biquad.toml dc --corner C --at vdd=2.97``. fast_hot, 2.97 V: N_A 0.74 V, P_B 0.88 V, P_C 0.69 V, signal copies at least 0.75 V. slow_cold, 2.97 V: N_A 1.27 V, P_B 1.24 V, P_C 1.32 V, copies at least 1.14 V. Rows headroom (0.72 V worst, full run) and trimmed_headroom (0.60 V at slow_cold, 125 C, 2.97 V, full run).
+   * - 3
+     - Both copies of the cancellation loop sit at larger Vds than their diodes, so e is negative, and int_lossless alone has no defined bias.
+     - blocks model_f0, margin risk on dc_gain
+     - e expected at 0 to -2 %, gain centred with that sign. The int_lossless bench is to hold I(X2) with a DC servo.
+     - Operating point at tt (hand run of the whole filter): the loss-cancelling copy carries 0.86 % more than the B diode, so e is about -0.9 %. Row dc_gain, -0.57 dB worst (full run). The int_lossless bench with its servo is not built yet.
+   * - 4
+     - With the start-up branch missing, the filter still passes about 9.8 uA, so an output-current row cannot see a dead bias.
+     - the row proved nothing
+     - The startup row reads the reference against a kicked second ramp. The other decks stop with an error when the reference node reads under 5 mV.
+     - startup bench, 100 % at every corner (full run). The bias block alone without its start-up branch read 1.7 to 4.1 nV on the first ramp (hand run of the bias block bench). The planted fault that defeats the start-up branch is not built yet.
+   * - 5
+     - The trim span was sized in R, and f0 moves less than 1/R, so the fast corner could not be trimmed to 1 MHz.
+     - margin risk on f0_trimmed
+     - Ladder sized in f0 terms from the whole filter's f0 against the code (see the design note "Trim span short at the low-f0 end").
+     - trim bench (full run): picked codes 7 at tt, 2 at slow_cold and 11 at fast_hot, none an end code. f0 error 0.96 %, 1.86 % and 2.80 %.
+   * - 6
+     - The bias masters add about 95 nA to the offset, so a 30-sample sigma can read near 290 nA.
+     - margin risk on offset_sigma
+     - Masters built from the same unit devices as the sources.
+     - dc bench over 30 mismatch samples: 229 nA sigma (full run).
+   * - 7
+     - A trim sweep by ``alterparam`` and ``reset`` re-reads the PDK for every code, about 40 minutes of CPU.
+     - CI time
+     - One ngspice session a corner steps the trim-pin sources with ``alter``.
+     - trim bench log: 0.8 to 1.0 s for the 16 codes at each corner. The whole ``signoff run`` took 26 s of wall time on 8 cores (full run).
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 22 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - Gain, THD, peaking, headroom and settling were run at the default code only, while a slow part is used near code 0 and a fast part near code 15. The tightest headroom moves to slow process, 125 C, 2.97 V at the picked code.
+     - a trimmed part could fail with every row met
+     - The drift command picks the code at 27 C and 3.3 V for each corner, then runs the ac sweep, the operating point, the tone and the step at that code at the corner's supply and temperature ends.
+     - Rows trimmed_dc_gain (-0.62 dB), trimmed_peaking (0.60 dB), trimmed_gain (-0.61 dB), trimmed_thd (-42.9 dB), trimmed_stability (1.43 us) and trimmed_headroom (0.60 V at slow_cold, 125 C, 2.97 V), full run. The model bench is not built yet and must use the picked code too.
+   * - 9
+     - No figure held the trim span or the largest step between codes, so a ladder short of its span or with a wide step passed every row.
+     - a mistrimmed part could pass
+     - The trim bench reports f0 at codes 0 and 15 over the default code and the largest adjacent step.
+     - Rows trim_span_up (1.339 worst) and trim_span_down (0.659 worst) are met. Row trim_step reads 7.22 % at fast_hot against 6 % and is listed as open after three attempts (design note "Trim step above 6 %"), full run.
+
+Review of the trim and adder change
+-----------------------------------
+
+The change makes the output adder 1:2 (diode at 5 uA, P_C at 20 uA, C2 doubled), reshapes the trim as a conductance ladder and moves the default code to 0111. The DC plan and trim budget of the architecture are superseded by the README's block table and the design note "Trim span short at the low-f0 end".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 22 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A 4-bit ladder linear in G cannot hold a 6 % step with the span at every corner. With G15 at 10 dg the estimate is 5.6 % at tt and about 6.2 % at fast_hot, with no span margin left.
+     - blocks trim_step
+     - None within a 4-bit ladder of this form. The row stays open with its best figure, and f0_trimmed still holds.
+     - trim bench, trim_step 7.22 % (full run), design note "Trim step above 6 %".
+   * - 11
+     - The adder copies have a ratio of 2, so noise injected at node C (P_C, the adder diode, the int_lossless output copy) reaches ``iout`` with k_o squared in power, about 1.5 nA rms more than a 1:1 adder by the reviewer's hand estimate.
+     - margin risk on the noise stretch row
+     - Kept. The 1:2 adder gives the span margin at slow_cold (1.339 against 1.307 with a 1:1 adder and a conductance ladder) and halves the tone swing in X2. The noise cost is to be carried in the datasheet's budget, which is not written yet.
+     - noise bench, 13.0 nA at tt against the 12 nA stretch limit (full run), listed as open.
+   * - 12
+     - The dead-bias guard at 0.05 V sat about 10 mV above the live code-15 reference at -40 C, so one low code could abort the whole drift bench at a corner.
+     - margin risk on every drift row
+     - The guard is 5 mV in every deck and in the trim command. A dead bias reads a few nV.
+     - drift bench at every corner and end (full run).
+   * - 13
+     - The 5 uA adder diode drives four copy units and four P_C drains, so the node-C pole falls near 6 MHz and does not track the bias. Q rises at fast_hot.
+     - margin risk on peaking
+     - Kept, checked at the picked code at every corner and end.
+     - trimmed_peaking 0.60 dB at fast_hot, -40 C, 3.63 V, and peaking 0.33 dB at fast_hot (full run).
+   * - 14
+     - The architecture's DC plan, trim ladder, default code and pole figures no longer match the design.
+     - cosmetic
+     - The project's README and design notes carry the current plan.
+     - Read, not simulated.
+
+The reviewer also worked through the DC balance, signal range at the picked codes, THD (about -44 dB worst by hand), headroom at ss, 125 C, 2.97 V, offset (about 233 nA by hand), DC gain, drift, supply, trim decode, switch resistance and the MIM rules, and found them to hold.

@@ -1,0 +1,16 @@
+Trim span short at the low-f0 end
+=================================
+
+The planned trim was a series ladder spanning 0.72 to 1.56 times the default R, with a 1:1 output adder. In the whole filter at tt it reached 1.28 times the default f0 at code 0 but only 0.78 times at code 15, against 0.70 needed.
+
+Cause
+-----
+
+The state current X2 carries the fixed 10 uA sensor bias beside the bias-tracking P_C. At low codes X2 is mostly sensor current, so gm2 barely moves with R, and the rising ratio gm2/gm1 raises Q, which moves the -3 dB frequency up. Together they cut the sensitivity of f0 to R to about 0.5 at the low-current end (about 0.67 at the high end), against the 0.8 planned.
+
+Fix
+---
+
+The output adder now runs at a ratio of 1:2. Its diode carries 5 uA, the feedback and output copies are two diode units each, and P_C is four pbias units (20 uA). X2 stays at 25 uA, but only 5 uA of it is sensor current. C2 was doubled to hold Q, because the ideal Q is sqrt(k_f t1/t2) with k_f = 2, and C1 and C2 were then trimmed in an ac run of the whole filter to 0.29 dB of peaking at tt. The ladder was reshaped as a conductance ladder (branches in parallel), whose relative steps grow toward the low-f0 end where the sensitivity is lowest.
+
+With this change the trim bench reads 1.34 to 1.35 times the default f0 at code 0 and 0.61 to 0.66 times at code 15 over the three corners.
