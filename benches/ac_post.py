@@ -2,8 +2,6 @@
 # AC response figures
 
 import argparse
-import math
-import os
 import sys
 
 import measure
@@ -16,10 +14,7 @@ def main():
 
     try:
         # read the sweep from the run folder
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise measure.MeasureError("SIGNOFF_DIR is not set")
-        path = os.path.join(folder, args.file)
+        path = measure.run_folder_file(args.file)
         data = measure.read_wrdata(path, ["frequency", "iload", "iload"])
         frequency = data["frequency"]
         print(f"ac_post: read {path}, {len(frequency)} points, "
@@ -27,20 +22,16 @@ def main():
 
         # read iload as the gain because the AC input is 1 A
         dc_gain_db, peaking_db, f0_hz = measure.ac_figures(frequency, data["iload"])
-        figures = {
+        figures = measure.check_figures({
             "dc_gain_db": dc_gain_db,
             "peaking_db": peaking_db,
             "f0_khz": f0_hz / 1e3,
-        }
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise measure.MeasureError(f"{name} is not a finite number ({value})")
+        })
     except measure.MeasureError as error:
         print(f"ac_post: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

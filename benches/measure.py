@@ -1,6 +1,7 @@
 # Measurement library
 
 import math
+import os
 
 import numpy as np
 
@@ -310,3 +311,26 @@ def drift_pct(f0, f0_reference):
     if not (f0 > 0 and f0_reference > 0):
         raise MeasureError(f"drift needs positive frequencies, got {f0} and {f0_reference}")
     return 100 * (f0 / f0_reference - 1)
+
+
+# Figures of a run
+
+def run_folder_file(name):
+    """Path of a data file in the run folder that the sign-off tool names."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def check_figures(figures):
+    """Return the figures, or raise if any of them is not a finite number."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number ({value})")
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -4,6 +4,7 @@ isensor vpin iin dc 10u ac 1
 
 * load current as a voltage, 1 V per A
 hsense sense 0 vload 1
+* no .save, because ngspice then keeps no noise vectors
 
 .control
 set num_threads=1

@@ -8,6 +8,8 @@ XCORE vdd 0 a c nbias pbias biquad
 XADD vdd 0 c a iout pbias out_adder
 CWA a 0 20f
 CWC c 0 20f
+CWN nbias 0 20f
+CWP pbias 0 20f
 
 * two supply ramps of 100 us, default trim code 0111 strapped to the supply
 vdd vdd 0 pwl(0 0 100u {vdd} 200u {vdd} 210u 0 260u 0 360u {vdd} 460u {vdd})

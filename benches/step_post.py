@@ -2,8 +2,6 @@
 # Step settling figure
 
 import argparse
-import math
-import os
 import sys
 
 import measure
@@ -17,25 +15,18 @@ def main():
 
     try:
         # read the record from the run folder
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise measure.MeasureError("SIGNOFF_DIR is not set")
-        path = os.path.join(folder, args.file)
+        path = measure.run_folder_file(args.file)
         data = measure.read_wrdata(path, ["time", "iload"])
         print(f"step_post: read {path}, {len(data['time'])} points", file=sys.stderr)
 
         # settle to 1% of the step
         settle = measure.settle_time(data["time"], data["iload"], args.step_time)
-        figures = {"settle_us": settle * 1e6}
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise measure.MeasureError(f"{name} is not a finite number ({value})")
+        figures = measure.check_figures({"settle_us": settle * 1e6})
     except measure.MeasureError as error:
         print(f"step_post: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

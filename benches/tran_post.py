@@ -2,8 +2,6 @@
 # Transient tone figures
 
 import argparse
-import math
-import os
 import sys
 
 import measure
@@ -19,29 +17,22 @@ def main():
 
     try:
         # read the record from the run folder
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise measure.MeasureError("SIGNOFF_DIR is not set")
-        path = os.path.join(folder, args.file)
+        path = measure.run_folder_file(args.file)
         data = measure.read_wrdata(path, ["time", "iload"])
         print(f"tran_post: read {path}, {len(data['time'])} points", file=sys.stderr)
 
         # measure the last periods of the tone
         dc, amplitude, thd_db = measure.tone(data["time"], data["iload"], args.freq, args.periods)
         print(f"tran_post: dc {dc:.6g} A, fundamental {amplitude:.6g} A peak", file=sys.stderr)
-        figures = {
+        figures = measure.check_figures({
             "gain_db": measure.gain_db(amplitude, args.amplitude),
             "thd_db": thd_db,
-        }
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise measure.MeasureError(f"{name} is not a finite number ({value})")
+        })
     except measure.MeasureError as error:
         print(f"tran_post: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -119,6 +119,7 @@ def run_deck(folder, name, source, body):
         ".save i(vload) v(iin) v(xdut.xbias.ref)",
         "",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "",
@@ -214,12 +215,12 @@ def main():
             step = measure.read_wrdata(os.path.join(folder, "step.dat"), ["time", "iload"])
             figures.update(gain_db=measure.gain_db(amplitude, 5e-6), thd_db=thd_db,
                            settle_us=measure.settle_time(step["time"], step["iload"], 20e-6) * 1e6)
+        measure.check_figures(figures)
     except (measure.MeasureError, ValueError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     print(f"trim: {args.mode} took {time.monotonic() - start:.1f} s", file=sys.stderr)
     return 0
 

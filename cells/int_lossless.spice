@@ -6,11 +6,13 @@
 XMPD in in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=43 l=6 ad=12.47 as=12.47 pd=86.58 ps=86.58
 XMPC x2 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=43 l=6 ad=12.47 as=12.47 pd=86.58 ps=86.58
 
-* state diode with C2
+* state diode with C2, Vov near 0.5 V at 25 uA
 XMND x2 x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
+* C2 near 48 pF, twice the 1:1 value because the adder ratio of 2 doubles k_f in Q
 XC2 x2 vss sky130_fd_pr__cap_mim_m3_1 w=155 l=155
 
 * loss-cancelling copy back into B, output copy
+* The copy sits about 0.5 V above X2 in Vds, so it over-cancels by about 0.9 % (e < 0).
 XMNF in x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
 XMNO out x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
 

@@ -8,5 +8,7 @@ XADD vdd vss c a iout pbias out_adder
 * wire load
 CWA a vss 20f
 CWC c vss 20f
+CWN nbias vss 20f
+CWP pbias vss 20f
 
 .ends prism_biquad

@@ -511,3 +511,24 @@ def test_ac_post_rejects_cases(name):
     result = run_post("ac_post.py", CASES, "--file", name)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# Figures of a run
+
+def test_check_figures_passes_finite_values_through():
+    figures = {"gain_db": -0.3, "thd_db": -44.0}
+    assert measure.check_figures(figures) == figures
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_check_figures_rejects_non_finite(bad):
+    with pytest.raises(MeasureError):
+        measure.check_figures({"gain_db": -0.3, "thd_db": bad})
+
+
+def test_run_folder_file_needs_signoff_dir(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError):
+        measure.run_folder_file("tran.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    assert measure.run_folder_file("tran.dat") == "/tmp/run/tran.dat"
