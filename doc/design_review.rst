@@ -39,7 +39,7 @@ Plan review
      - The trim span was sized in R, and f0 moves less than 1/R, so the fast corner could not be trimmed to 1 MHz.
      - margin risk on f0_trimmed
      - Ladder sized in f0 terms from the whole filter's f0 against the code (see the design note "Trim span short at the low-f0 end").
-     - trim bench (full run): picked codes 7 at tt, 2 at slow_cold and 11 at fast_hot, none an end code. f0 error 0.96 %, 1.86 % and 2.80 %.
+     - trim bench (full run): picked codes 7 at tt, 2 at slow_cold and 11 at fast_hot, none an end code. f0 error 0.96 %, 1.87 % and 2.81 %.
    * - 6
      - The bias masters add about 95 nA to the offset, so a 30-sample sigma can read near 290 nA.
      - margin risk on offset_sigma

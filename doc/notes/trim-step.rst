@@ -15,4 +15,4 @@ Analysis
 
 A 4-bit ladder that is linear in R or in G gives steps that are uniform in R or in G, not in f0. The sensitivity of f0 to R falls from about 0.88 at code 0 to about 0.54 at code 15, so the steps of a conductance ladder grow from about 4 % at code 0 to about 6.4 % at code 15 at tt. A fit of f0 against R at tt and a search over series and conductance ladders (with and without a fixed series part) found no 4-bit ladder with less than about 5.9 % at tt that also keeps the span at every corner, and the fast corner adds about 10 % to each step.
 
-The codes that the three corners pick (7 at tt, 2 at slow_cold and 11 at fast_hot) sit where the steps are 4.9 %, 4.1 % and 6.4 %, and the f0 error after trim is 0.96 %, 1.86 % and 2.80 % against the 4 % of the specification.
+The codes that the three corners pick (7 at tt, 2 at slow_cold and 11 at fast_hot) sit where the steps are 4.9 %, 4.1 % and 6.4 %, and the f0 error after trim is 0.96 %, 1.87 % and 2.81 % against the 4 % of the specification.

@@ -36,7 +36,7 @@ Every figure below comes from the schematic (transistors, junction areas and 20 
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| f0 after trim, 27 C | +/-4 % | 2.80 % | fast_hot, code 11 | met |
+| f0 after trim, 27 C | +/-4 % | 2.81 % | fast_hot, code 11 | met |
 | f0 drift with the code held | +/-15 % | -13.7 % | slow_cold, 125 C, 2.97 V | met |
 | DC gain | +/-0.8 dB | -0.57 dB | fast_hot, 125 C, 2.97 V | met |
 | DC gain over 30 mismatch samples | +/-0.8 dB | -0.50 dB | tt | met |
