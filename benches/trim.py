@@ -57,14 +57,8 @@ def sweep_lines(label, temp, vdd, margins):
     for code in CODES:
         lines += [
             *code_lines(code, vdd),
-            "op",
-            "if v(xdut.xbias.ref) < 5e-3",
-            f'  echo "error: bias reference dead at code {code}"',
-            "  quit 1",
-            "end",
+            *settle_lines(code),
             *(margin_lines(code) if margins else []),
-            "let vpin_op = v(iin)",
-            "alter vpin dc = vpin_op",
             "ac dec 50 100 100meg",
             "let iload = i(vload)",
             f"wrdata {label}_{code}.dat iload",
@@ -77,31 +71,22 @@ def code_lines(code, vdd):
     return [f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(4)]
 
 
-def tone_lines(code, vdd):
+def transient_lines(code, vdd, analysis, data_file):
     return [
         *code_lines(code, vdd),
-        *settle_lines(),
-        "tran 10n 130u 0 10n",
+        *settle_lines(code),
+        analysis,
         "let iload = i(vload)",
-        "wrdata tone.dat iload",
+        f"wrdata {data_file} iload",
     ]
 
 
-def step_lines(code, vdd):
-    return [
-        *code_lines(code, vdd),
-        *settle_lines(),
-        "tran 5n 30u 0 5n",
-        "let iload = i(vload)",
-        "wrdata step.dat iload",
-    ]
-
-
-def settle_lines():
+def settle_lines(code):
+    # the operating point stays in place after the alter, so headroom can still be read from it
     return [
         "op",
         "if v(xdut.xbias.ref) < 5e-3",
-        '  echo "error: bias reference dead"',
+        f'  echo "error: bias reference dead at code {code}"',
         "  quit 1",
         "end",
         "let vpin_op = v(iin)",
@@ -208,10 +193,12 @@ def main():
 
             # run the tone and the step at the picked code
             print(f"trim: tone and step at code {code}, {temp:g} C, {vdd:g} V", file=sys.stderr)
-            run_deck(folder, "tone", "isensor vpin iin dc 10u sin(10u 5u 100k)", tone_lines(code, vdd))
+            run_deck(folder, "tone", "isensor vpin iin dc 10u sin(10u 5u 100k)",
+                     transient_lines(code, vdd, "tran 10n 130u 0 10n", "tone.dat"))
             tone = measure.read_wrdata(os.path.join(folder, "tone.dat"), ["time", "iload"])
             _, amplitude, thd_db = measure.tone(tone["time"], tone["iload"], 100e3, 10)
-            run_deck(folder, "step", "isensor vpin iin dc 10u pulse(10u 11u 20u 10n 10n 1 2)", step_lines(code, vdd))
+            run_deck(folder, "step", "isensor vpin iin dc 10u pulse(10u 11u 20u 10n 10n 1 2)",
+                     transient_lines(code, vdd, "tran 5n 30u 0 5n", "step.dat"))
             step = measure.read_wrdata(os.path.join(folder, "step.dat"), ["time", "iload"])
             figures.update(gain_db=measure.gain_db(amplitude, 5e-6), thd_db=thd_db,
                            settle_us=measure.settle_time(step["time"], step["iload"], 20e-6) * 1e6)
