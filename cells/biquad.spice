@@ -3,7 +3,4 @@
 XLOSSY vdd vss in b nbias int_lossy
 XLOSSLESS vdd vss b out pbias int_lossless
 
-* wire load
-CWB b vss 20f
-
 .ends biquad
