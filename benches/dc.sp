@@ -1,31 +1,35 @@
 prism-biquad output offset, supply current and headroom
-.include fixture.spice
+.include sources.spice
+.include blocks.spice
+.include load.spice
+.include headroom.spice
 isensor vpin iin dc 10u
-.save i(vload) i(vdd) v(iin) v(xdut.xbias.ref)
+.save i(vload) i(vdd) v(iin) v(xbias.ref)
 
 .control
 set num_threads=1
 
 op
-if v(xdut.xbias.ref) < 5e-3
+if v(xbias.ref) < 5e-3
   echo "error: bias reference is in its zero state"
   quit 1
 end
 
 * headroom of the bias sources and signal copies, vds - vdsat
-let margin_na_v = abs(@m.xdut.xcore.xlossy.xmna1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmna1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let margin_pb_v = abs(@m.xdut.xcore.xlossless.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossless.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let margin_pc_v = abs(@m.xdut.xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+* Devices outside the core are probed themselves, core devices through their replicas.
+let margin_na_v = abs(@m.xhead_lossy_mna.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xhead_lossy_mna.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let margin_pb_v = abs(@m.xhead_lossless_mpb.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xhead_lossless_mpb.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin_pc_v = abs(@m.xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let copy = vector(9)
-let copy[0] = abs(@m.xdut.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let copy[1] = abs(@m.xdut.xcore.xlossy.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let copy[2] = abs(@m.xdut.xcore.xlossy.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let copy[3] = abs(@m.xdut.xcore.xlossless.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossless.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let copy[4] = abs(@m.xdut.xcore.xlossless.xmnf.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossless.xmnf.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let copy[5] = abs(@m.xdut.xcore.xlossless.xmno.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossless.xmno.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let copy[6] = abs(@m.xdut.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let copy[7] = abs(@m.xdut.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let copy[8] = abs(@m.xdut.xcore.xlossy.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy[0] = abs(@m.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let copy[1] = abs(@m.xhead_lossy_mpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xhead_lossy_mpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy[2] = abs(@m.xhead_lossy_mnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xhead_lossy_mnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let copy[3] = abs(@m.xhead_lossless_mpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xhead_lossless_mpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy[4] = abs(@m.xhead_lossless_mnf.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xhead_lossless_mnf.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let copy[5] = abs(@m.xhead_lossless_mno.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xhead_lossless_mno.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let copy[6] = abs(@m.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy[7] = abs(@m.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy[8] = abs(@m.xhead_lossy_mpd.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xhead_lossy_mpd.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let margin_copy_v = vecmin(copy)
 let margins = vector(4)
 let margins[0] = margin_copy_v
@@ -43,7 +47,7 @@ echo "margin_v = $&margin_v"
 let vpin_op = v(iin)
 alter vpin dc = vpin_op
 tran 20n 60u
-if v(xdut.xbias.ref)[length(time) - 1] < 5e-3
+if v(xbias.ref)[length(time) - 1] < 5e-3
   echo "error: bias reference is in its zero state"
   quit 1
 end

@@ -1,5 +1,4 @@
 prism-biquad start-up from a supply ramp
-.include ../cells/biquad.spice
 
 * blocks wired as in prism_biquad, so that the kick reaches nbias
 XBIAS vdd 0 vdd vdd vdd 0 nbias pbias bias_cgm

@@ -19,20 +19,24 @@ TRIM_VDD = 3.3
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # bias sources and signal copies whose vds - vdsat is held at the picked code
+# Devices outside the core are probed in the filter, core devices through the
+# replicas of headroom.spice, because the extracted core cannot be probed.
 HEADROOM_DEVICES = [
-    "xcore.xlossy.xmna1.msky130_fd_pr__nfet_g5v0d10v5",
-    "xcore.xlossless.xmpb1.msky130_fd_pr__pfet_g5v0d10v5",
-    "xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5",
-    "xin.xmc.msky130_fd_pr__nfet_g5v0d10v5",
-    "xcore.xlossy.xmpd.msky130_fd_pr__pfet_g5v0d10v5",
-    "xcore.xlossy.xmpc.msky130_fd_pr__pfet_g5v0d10v5",
-    "xcore.xlossy.xmnc.msky130_fd_pr__nfet_g5v0d10v5",
-    "xcore.xlossless.xmpc.msky130_fd_pr__pfet_g5v0d10v5",
-    "xcore.xlossless.xmnf.msky130_fd_pr__nfet_g5v0d10v5",
-    "xcore.xlossless.xmno.msky130_fd_pr__nfet_g5v0d10v5",
-    "xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5",
-    "xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5",
+    "xhead_lossy_mna.msky130_fd_pr__nfet_g5v0d10v5",
+    "xhead_lossless_mpb.msky130_fd_pr__pfet_g5v0d10v5",
+    "xdut.xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5",
+    "xdut.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5",
+    "xhead_lossy_mpd.msky130_fd_pr__pfet_g5v0d10v5",
+    "xhead_lossy_mpc.msky130_fd_pr__pfet_g5v0d10v5",
+    "xhead_lossy_mnc.msky130_fd_pr__nfet_g5v0d10v5",
+    "xhead_lossless_mpc.msky130_fd_pr__pfet_g5v0d10v5",
+    "xhead_lossless_mnf.msky130_fd_pr__nfet_g5v0d10v5",
+    "xhead_lossless_mno.msky130_fd_pr__nfet_g5v0d10v5",
+    "xdut.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5",
+    "xdut.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5",
 ]
+CORE_CHILDREN = ("int_lossy", "int_lossless")
+FLAT_NETS = ("b", "xlossy_x1", "xlossless_x2")
 MARGIN = re.compile(r"^margin code (\d+) = (\S+)$")
 
 
@@ -46,7 +50,7 @@ def environment(name):
 def margin_lines(code):
     lines = [f"let margins = vector({len(HEADROOM_DEVICES)})"]
     for index, device in enumerate(HEADROOM_DEVICES):
-        probe = f"@m.xdut.{device}"
+        probe = f"@m.{device}"
         lines.append(f"let margins[{index}] = abs({probe}[vds]) - abs({probe}[vdsat])")
     lines += ["let margin = vecmin(margins)", f'echo "margin code {code} = $&margin"']
     return lines
@@ -94,12 +98,71 @@ def settle_lines(code):
     ]
 
 
-def run_deck(folder, name, source, body):
+def core_netlist(text):
+    """Return whether the biquad in a netlist is flat (extracted), a line that says which it is, and its nets."""
+    match = re.search(r"(?ims)^\.subckt\s+biquad\s.*?^\.ends\b", text)
+    if not match:
+        raise measure.MeasureError("the netlist holds no subcircuit biquad")
+    lines = [line.split() for line in match.group(0).replace("\n+", " ").splitlines()[1:-1]]
+    lines = [words for words in lines if words and words[0][0] not in "*$"]
+
+    # the cell of each instance is its last word before the parameters
+    cells = [[word for word in words if "=" not in word][-1].lower() for words in lines if words[0][0] in "xX"]
+    children = [cell for cell in cells if cell in CORE_CHILDREN]
+    nets = {word.lower() for words in lines for word in words[1:] if "=" not in word}
+    if children:
+        return False, f"schematic biquad of {', '.join(children)}", nets
+    devices = sum(cell.startswith("sky130_fd_pr__") for cell in cells)
+    capacitors = sum(words[0][0] in "cC" for words in lines)
+    if not devices:
+        raise measure.MeasureError("the biquad of the netlist holds neither its integrators nor devices")
+    return True, f"flat biquad of {devices} devices and {capacitors} capacitors, as extracted", nets
+
+
+def netlist_text(path, parents=()):
+    """Read a netlist with the files that it includes, as a given netlist is included rather than copied."""
+    with open(path) as handle:
+        text = handle.read()
+
+    def inline(match):
+        name = os.path.join(os.path.dirname(path), match.group(1))
+        if name in parents:
+            raise measure.MeasureError(f"{path} includes itself through {name}")
+        return netlist_text(name, (*parents, path))
+
+    return re.sub(r"""(?im)^\.include\s+['"]?([^'"\s]+)['"]?\s*$""", inline, text)
+
+
+def dut_node(node, flat):
+    """Name a top-level net of headroom.spice as it is in the fixture's filter."""
+    if node in ("0", "vdd"):
+        return node
+    if flat and node.startswith("xcore."):
+        node = "xcore." + node[len("xcore."):].replace(".", "_")
+    return f"xdut.{node}"
+
+
+def replica_lines(flat):
+    lines = []
+    with open(os.path.join(ROOT, "benches", "headroom.spice")) as handle:
+        for line in handle.read().splitlines():
+            words = line.split()
+            # the copies read the filter's nets, the replicas only the copies
+            if words and words[0][0] in "eE":
+                words[3] = dut_node(words[3], flat)
+                line = " ".join(words)
+            lines.append(line)
+    return lines
+
+
+def run_deck(folder, name, source, body, core, extra=()):
     lines = [
         f"prism-biquad {name}",
+        f"* core: {core}",
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}",
+        *extra,
         source,
         ".save i(vload) v(iin) v(xdut.xbias.ref)",
         "",
@@ -165,6 +228,14 @@ def main():
         folder = environment("SIGNOFF_DIR")
         temp = float(environment("SIGNOFF_TEMP"))
         vdd = float(environment("SIGNOFF_VDD"))
+
+        # say which core is simulated, schematic or extracted
+        netlist = environment("SIGNOFF_NETLIST")
+        flat, core, nets = core_netlist(netlist_text(netlist))
+        print(f"trim: core netlist {netlist}: {core}", file=sys.stderr)
+        if args.mode == "drift" and flat and (missing := [net for net in FLAT_NETS if net not in nets]):
+            raise measure.MeasureError(f"the flat biquad has no net {', '.join(missing)}, so the headroom of its copies can't be read")
+
         sweeps = [("trim", TRIM_TEMP, TRIM_VDD)]
         if args.mode == "drift":
             sweeps.append(("corner", temp, vdd))
@@ -172,7 +243,8 @@ def main():
         for label, sweep_temp, sweep_vdd in sweeps:
             body += sweep_lines(label, sweep_temp, sweep_vdd, margins=label == "corner")
         print(f"trim: {len(sweeps) * len(CODES)} ac runs in one ngspice session", file=sys.stderr)
-        log = run_deck(folder, "sweep", "isensor vpin iin dc 10u ac 1", body)
+        log = run_deck(folder, "sweep", "isensor vpin iin dc 10u ac 1", body, core,
+                       replica_lines(flat) if args.mode == "drift" else ())
 
         # pick the code at 27 C and 3.3 V
         f0s = read_f0s(folder, "trim")
@@ -194,11 +266,11 @@ def main():
             # run the tone and the step at the picked code
             print(f"trim: tone and step at code {code}, {temp:g} C, {vdd:g} V", file=sys.stderr)
             run_deck(folder, "tone", "isensor vpin iin dc 10u sin(10u 5u 100k)",
-                     transient_lines(code, vdd, "tran 10n 130u 0 10n", "tone.dat"))
+                     transient_lines(code, vdd, "tran 10n 130u 0 10n", "tone.dat"), core)
             tone = measure.read_wrdata(os.path.join(folder, "tone.dat"), ["time", "iload"])
             _, amplitude, thd_db = measure.tone(tone["time"], tone["iload"], 100e3, 10)
             run_deck(folder, "step", "isensor vpin iin dc 10u pulse(10u 11u 20u 10n 10n 1 2)",
-                     transient_lines(code, vdd, "tran 5n 30u 0 5n", "step.dat"))
+                     transient_lines(code, vdd, "tran 5n 30u 0 5n", "step.dat"), core)
             step = measure.read_wrdata(os.path.join(folder, "step.dat"), ["time", "iload"])
             figures.update(gain_db=measure.gain_db(amplitude, 5e-6), thd_db=thd_db,
                            settle_us=measure.settle_time(step["time"], step["iload"], 20e-6) * 1e6)

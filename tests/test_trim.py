@@ -76,3 +76,87 @@ def test_command_fails_without_signoff_environment(tmp_path):
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
     assert result.stdout == ""
+
+
+# Core netlist in $SIGNOFF_NETLIST
+
+SCHEMATIC_CORE = """* The cells of bench drift
+.subckt int_lossy vdd vss in out nbias
+XMPC x1 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=34 l=6
+.ends int_lossy
+.subckt biquad vdd vss in out nbias pbias
+XLOSSY vdd vss in b nbias int_lossy
+XLOSSLESS vdd vss b out pbias
++ int_lossless
+.ends biquad
+"""
+
+FLAT_CORE = """* The cells of bench drift
+.subckt biquad vdd vss in out nbias pbias
+X0 xlossy_x1 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=34 l=6
+X1 b xlossy_x1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13 l=8
+X2 xlossless_x2 b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=43 l=6
+Cw0 xlossy_x1 vss 1.2e-14
+Cw1 b vss 3.1e-15
+.ends biquad
+"""
+
+
+def test_schematic_core_is_named_by_its_integrators():
+    flat, core, nets = trim.core_netlist(SCHEMATIC_CORE)
+    assert not flat
+    assert core == "schematic biquad of int_lossy, int_lossless"
+    assert "b" in nets
+
+
+def test_flat_core_counts_its_devices_and_capacitors():
+    flat, core, nets = trim.core_netlist(FLAT_CORE)
+    assert flat
+    assert "3 devices and 2 capacitors" in core
+    assert set(trim.FLAT_NETS) <= nets
+
+
+def test_netlist_without_core_fails():
+    with pytest.raises(MeasureError):
+        trim.core_netlist(SCHEMATIC_CORE.replace("biquad", "other"))
+
+
+def test_core_without_devices_fails():
+    with pytest.raises(MeasureError):
+        trim.core_netlist(".subckt biquad vdd vss in out nbias pbias\nCw0 in vss 1f\n.ends biquad\n")
+
+
+# Headroom replicas in the fixture's filter
+
+def test_inner_nets_take_their_extracted_names_on_a_flat_core():
+    assert trim.dut_node("xcore.xlossy.x1", flat=False) == "xdut.xcore.xlossy.x1"
+    assert trim.dut_node("xcore.xlossy.x1", flat=True) == "xdut.xcore.xlossy_x1"
+    assert trim.dut_node("xcore.b", flat=True) == "xdut.xcore.b"
+    assert trim.dut_node("a", flat=True) == "xdut.a"
+    assert trim.dut_node("vdd", flat=True) == "vdd"
+
+
+def test_replicas_read_the_filter_through_copies_only():
+    for flat in (False, True):
+        lines = [line for line in trim.replica_lines(flat) if line and line[0] != "*"]
+        copies = [line.split() for line in lines if line[0] in "eE"]
+        replicas = [line.split() for line in lines if line[0] in "xX"]
+        assert {words[3] for words in copies} >= {"vdd", "xdut.a", "xdut.c", "xdut.xcore.b"}
+        assert all(node.startswith("copy_") or node == "0" for words in replicas for node in words[1:5])
+        assert any(("xlossy_x1" in line) == flat for line in lines)
+
+
+def test_no_headroom_probe_reaches_into_the_core():
+    print(f"checking {len(trim.HEADROOM_DEVICES)} headroom probes")
+    lines = trim.margin_lines(7)
+    assert not any("xcore" in line for line in lines)
+    names = {line.split()[0].lower() for line in trim.replica_lines(False) if line.startswith(("x", "X"))}
+    replicas = [device.split(".")[0] for device in trim.HEADROOM_DEVICES if not device.startswith("xdut.")]
+    assert set(replicas) == names
+
+
+def test_included_core_is_read(tmp_path):
+    (tmp_path / "biquad.spice").write_text(FLAT_CORE)
+    (tmp_path / "cells.spice").write_text(f'* The cells of bench drift\n.include "{tmp_path / "biquad.spice"}"\n')
+    flat, _, _ = trim.core_netlist(trim.netlist_text(str(tmp_path / "cells.spice")))
+    assert flat

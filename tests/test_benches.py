@@ -1,0 +1,81 @@
+# Bench netlist tests
+
+import pathlib
+import re
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CELLS = ROOT / "cells"
+LISTED = {"biquad.spice", "int_lossy.spice", "int_lossless.spice", "bias_cgm.spice", "input_buffer.spice",
+          "out_adder.spice"}
+
+# replica of headroom.spice: core cell and device
+REPLICAS = {
+    "XHEAD_LOSSY_MPD": ("int_lossy", "XMPD"),
+    "XHEAD_LOSSY_MPC": ("int_lossy", "XMPC"),
+    "XHEAD_LOSSY_MNC": ("int_lossy", "XMNC"),
+    "XHEAD_LOSSY_MNA": ("int_lossy", "XMNA1"),
+    "XHEAD_LOSSLESS_MPC": ("int_lossless", "XMPC"),
+    "XHEAD_LOSSLESS_MNF": ("int_lossless", "XMNF"),
+    "XHEAD_LOSSLESS_MNO": ("int_lossless", "XMNO"),
+    "XHEAD_LOSSLESS_MPB": ("int_lossless", "XMPB1"),
+}
+
+
+def elements(path):
+    """Element lines of a netlist, split into words, with continuations joined."""
+    text = path.read_text().replace("\n+", " ")
+    return [line.split() for line in text.splitlines() if line.strip() and line.strip()[0] not in "*.+"]
+
+
+def instances(path):
+    return {words[0].upper(): words for words in elements(path) if words[0][0] in "xX"}
+
+
+def includes(path):
+    found = []
+    for match in re.finditer(r"(?im)^\.include\s+(\S+)", path.read_text()):
+        name = (path.parent / match.group(1)).resolve()
+        found += [name, *includes(name)]
+    return found
+
+
+# Replicas of the core devices
+
+@pytest.mark.parametrize("replica", sorted(REPLICAS))
+def test_replica_has_the_model_and_geometry_of_its_core_device(replica):
+    cell, device = REPLICAS[replica]
+    print(f"comparing {replica} with {cell} {device}")
+    copy = instances(BENCHES / "headroom.spice")[replica]
+    original = instances(CELLS / f"{cell}.spice")[device]
+    assert copy[5:] == original[5:]
+
+
+def test_every_replica_is_checked():
+    found = {name for name in instances(BENCHES / "headroom.spice")}
+    assert found == set(REPLICAS)
+
+
+# Blocks wired at the top level
+
+def test_top_level_blocks_are_wired_as_in_the_filter():
+    print("comparing blocks.spice with prism_biquad.spice")
+    ports = {"vss": "0"}
+    filter_lines = [[ports.get(word.lower(), word.lower()) for word in words] for words in elements(CELLS / "prism_biquad.spice")]
+    block_lines = [[word.lower() for word in words] for words in elements(BENCHES / "blocks.spice")]
+    assert sorted(block_lines) == sorted(filter_lines)
+
+
+# Decks and the listed blocks
+
+@pytest.mark.parametrize("deck", sorted(path.name for path in BENCHES.glob("*.sp")))
+def test_deck_includes_no_listed_block(deck):
+    names = {path.name for path in includes(BENCHES / deck)}
+    assert not names & LISTED
+
+
+def test_command_fixture_holds_the_filter_sources_and_load_only():
+    names = [path.name for path in includes(BENCHES / "fixture.spice")]
+    assert names == ["prism_biquad.spice", "sources.spice", "load.spice"]
