@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCHES := ac dc tran step startup trim drift noise
 SIM := build/signoff/prism_biquad.sim
 
-.PHONY: main test pytest signoff $(BENCHES)
+.PHONY: main test pytest signoff crossings $(BENCHES)
 
 # whole filter at tt, figures and plots
 main:
@@ -27,6 +27,10 @@ signoff:
 	done
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# shortest benches at the crossings of the corners, outside CI
+crossings:
+	python3 benches/crossings.py
 
 # one bench at one corner, e.g. make step CORNER=slow_cold
 $(BENCHES):
