@@ -15,13 +15,13 @@ ecopy_nbias copy_nbias 0 nbias 0 1
 ecopy_pbias copy_pbias 0 pbias 0 1
 
 * int_lossy: diode at A, copy into X1, copy out of X1 into B, N_A unit
-XHEAD_LOSSY_MPD copy_a copy_a copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=34 l=6 ad=9.86 as=9.86 pd=68.58 ps=68.58
-XHEAD_LOSSY_MPC copy_x1 copy_a copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=34 l=6 ad=9.86 as=9.86 pd=68.58 ps=68.58
-XHEAD_LOSSY_MNC copy_b copy_x1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XHEAD_LOSSY_MPD copy_a copy_a copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=39 l=7 ad=11.31 as=11.31 pd=78.58 ps=78.58
+XHEAD_LOSSY_MPC copy_x1 copy_a copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=39 l=7 ad=11.31 as=11.31 pd=78.58 ps=78.58
+XHEAD_LOSSY_MNC copy_b copy_x1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=28 l=12 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XHEAD_LOSSY_MNA copy_a copy_nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * int_lossless: copy into X2, loss-cancelling copy into B, output copy into C, P_B unit
-XHEAD_LOSSLESS_MPC copy_x2 copy_b copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=43 l=6 ad=12.47 as=12.47 pd=86.58 ps=86.58
-XHEAD_LOSSLESS_MNF copy_b copy_x2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
-XHEAD_LOSSLESS_MNO copy_c copy_x2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XHEAD_LOSSLESS_MPC copy_x2 copy_b copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=49.5 l=7 ad=14.35 as=14.35 pd=99.58 ps=99.58
+XHEAD_LOSSLESS_MNF copy_b copy_x2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25.5 l=12 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XHEAD_LOSSLESS_MNO copy_c copy_x2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25.5 l=12 ad=7.395 as=7.395 pd=51.58 ps=51.58
 XHEAD_LOSSLESS_MPB copy_b copy_pbias copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58

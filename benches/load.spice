@@ -2,4 +2,4 @@
 
 * next-stage diode load, sized as the input diode
 vload iout load 0
-XLOAD load load 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XLOAD load load 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58

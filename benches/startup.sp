@@ -22,7 +22,7 @@ rsensor iin vpin 200k
 csensor iin vpin 1p
 vpin vpin 0 1
 vload iout load 0
-XLOAD load load 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XLOAD load load 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 .save v(xbias.ref) i(vload)
 

@@ -2,48 +2,48 @@
 .subckt int_lossless vdd vss in out pbias
 
 * input diode at B, copy into the state node X2
-* Vov near 0.45 V at 25 uA
-XMPD in in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=43 l=6 ad=12.47 as=12.47 pd=86.58 ps=86.58
-XMPC x2 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=43 l=6 ad=12.47 as=12.47 pd=86.58 ps=86.58
+* Vov near 0.47 V at 25 uA, l=7 for the offset
+XMPD in in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=49.5 l=7 ad=14.35 as=14.35 pd=99.58 ps=99.58
+XMPC x2 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=49.5 l=7 ad=14.35 as=14.35 pd=99.58 ps=99.58
 
-* state diode with C2, Vov near 0.5 V at 25 uA
-XMND x2 x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
-* C2, thirty MIM units of 1.61 pF (48 pF), twice the 1:1 value because the adder ratio of 2 doubles k_f in Q
-XC2A x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2B x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2C x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2D x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2E x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2F x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2G x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2H x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2I x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2J x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2K x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2L x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2M x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2N x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2O x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2P x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2Q x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2R x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2S x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2T x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2U x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2V x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2W x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2X x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2Y x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2Z x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2AA x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2AB x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2AC x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XC2AD x2 vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+* state diode with C2, Vov near 0.5 V at 25 uA, l=12 for the offset of the cancelling pair
+XMND x2 x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25.5 l=12 ad=7.395 as=7.395 pd=51.58 ps=51.58
+* C2, thirty MIM units of 1.58 pF (47.5 pF), twice the 1:1 value because the adder ratio of 2 doubles k_f in Q
+XC2A x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2B x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2C x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2D x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2E x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2F x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2G x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2H x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2I x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2J x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2K x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2L x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2M x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2N x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2O x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2P x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2Q x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2R x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2S x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2T x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2U x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2V x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2W x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2X x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2Y x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2Z x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2AA x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2AB x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2AC x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC2AD x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * loss-cancelling copy back into B, output copy
 * The copy sits about 0.5 V above X2 in Vds, so it over-cancels by about 0.9 % (e < 0).
-XMNF in x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
-XMNO out x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=8 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XMNF in x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25.5 l=12 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XMNO out x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25.5 l=12 ad=7.395 as=7.395 pd=51.58 ps=51.58
 
 * P_B bias source, four pbias units at 5 uA
 XMPB1 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58

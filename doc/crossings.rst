@@ -14,7 +14,7 @@ Run them from the project's root::
 
 The command (``benches/crossings.py``) writes a models configuration ``build/crossings/xing_crossings.toml`` with the project's corners and the crossings and no rows, runs the trim bench once for each process and passive pair, then the bias, ac and dc benches at each crossing with its code, and writes the tables below to ``build/crossings/table.txt``. It uses ``signoff sim`` on the schematic with two runs at once and one ngspice thread a run, and takes under a minute. It is not part of CI, and it judges its figures against the rows of ``signoff/prism_biquad.limits.toml`` and ``signoff/prism_biquad.toml`` itself. As a check that the code reaches the decks, the ac bench is also run at 27 C and 3.3 V with the picked code, and its f0 must agree with the trim bench's within 0.5 %.
 
-Every figure on this page is from the schematic (transistors, junction areas and the estimated wire loads on the bias lines, no layout).
+Every figure on this page is from the schematic (transistors, junction areas and the estimated wire loads on the bias lines, no layout), and every one but the offset at tt and 3.3 V was made by ``make crossings``.
 
 Crossings
 ---------
@@ -75,75 +75,75 @@ The f0 drift is the crossing's f0 over the f0 that the trim bench reads at the p
      - headroom (V)
      - reference start-up (%)
    * - ss_high_cold
-     - 2
-     - 1.14
-     - 1072
-     - 5.99
+     - 3
+     - -0.44
+     - 1058
+     - 6.25
      - -0.35
-     - 0.21
-     - 207
-     - 166
-     - 1.08
+     - 0.20
+     - 245
+     - 154
+     - 1.10
      - 100
    * - ff_low_hot
      - 12
-     - -2.89
-     - 844
-     - -13.08
-     - -0.46
-     - 0.26
-     - 634
+     - -1.25
+     - 862
+     - -12.75
+     - -0.48
+     - 0.27
+     - 608
      - 161
-     - 0.82
+     - 0.83
      - 100
    * - ff_high_cold
      - 2
-     - -1.10
-     - 1052
-     - 6.32
-     - -0.31
-     - 0.22
-     - 425
+     - 1.11
+     - 1075
+     - 6.31
+     - -0.32
+     - 0.20
+     - 417
      - 158
      - 1.14
      - 100
    * - ff_high_hot
      - 2
-     - -1.10
-     - 859
-     - -13.16
+     - 1.11
+     - 887
+     - -12.30
      - -0.56
-     - 0.09
-     - 37
+     - 0.08
+     - 115
      - 291
      - 0.71
      - 100
    * - ss_low_cold
      - 12
-     - -1.15
-     - 1068
-     - 8.07
-     - -0.31
-     - 0.52
-     - 357
+     - 0.73
+     - 1089
+     - 8.09
+     - -0.32
+     - 0.57
+     - 351
      - 102
      - 1.12
      - 100
    * - ss_low_hot
      - 12
-     - -1.15
-     - 860
-     - -13.01
-     - -0.51
-     - 0.26
-     - 423
+     - 0.73
+     - 881
+     - -12.59
+     - -0.52
+     - 0.27
+     - 419
      - 170
      - 0.94
      - 100
 
 Every block works at every crossing. The bias starts on the first ramp (100 %), and the filter holds its DC gain, peaking, drift, headroom and f0 after trim within the rows.
 
-The one row that is missed is the project's trim step (6 % at most). It reads 7.18 % for ff with res and cap low (the figure that fast_hot already gives) and 7.45 % for ss with res and cap low, in both cases between codes 14 and 15. The picked code 12 lies two codes away from that step, and the f0 after trim is at most 2.89 % from 1 MHz. The design note "Trim step above 6 %" covers the step.
+The one row that is missed is the project's trim step (6 % at most). It is missed at ff_low_hot, ss_low_cold and ss_low_hot, the three crossings with res and cap low. It reads 7.24 % for ff with res and cap low (the figure that fast_hot already gives) and 7.45 % for ss with res and cap low, in both cases between codes 14 and 15. The picked code 12 lies two codes away from that step, and the f0 after trim is at most 1.25 % from 1 MHz. The design note "Trim step above 6 %" covers the step.
 
 The supply current reaches 291 uA at ff_high_hot, where code 2 and 125 C give the largest bias current. The supply current row (300 uA) holds at tt only.
 
@@ -160,16 +160,16 @@ The dc bench's output offset at the nominal sample (no mismatch) and the default
      - offset at 3.63 V (nA)
      - slope (nA/V)
    * - tt
-     - 364
-     - 1153
-     - 1196
+     - 361
+     - 1117
+     - 1144
    * - slow_cold
-     - 339
-     - 1012
-     - 1019
+     - 335
+     - 997
+     - 1004
    * - fast_hot
-     - -27
-     - 1175
-     - 1820
+     - 65
+     - 1120
+     - 1598
 
-At tt and 3.3 V the same bench reads 771 nA. The specification bounds only the offset's sigma over mismatch, so these figures gate nothing.
+At tt and 3.3 V the same bench reads 747 nA (``signoff sim signoff/prism_biquad.toml dc --corner tt --samples 0 --schematic``). The specification bounds only the offset's sigma over mismatch, so these figures gate nothing.
