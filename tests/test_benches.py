@@ -2,6 +2,7 @@
 
 import pathlib
 import re
+import tomllib
 
 import pytest
 
@@ -70,10 +71,36 @@ def test_top_level_blocks_are_wired_as_in_the_filter():
 
 # Decks and the listed blocks
 
+def listed_by_deck():
+    """Schematic files that signoff supplies to each deck, from the configurations that run it."""
+    found = {}
+    for config in sorted((ROOT / "signoff").glob("*.toml")):
+        if config.name.endswith(".limits.toml"):
+            continue
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+        library = data.get("library", {})
+        files = [library["schematic"].format(cell=cell) for cell in library.get("cells", [])]
+        for cell in data.get("cell", []):
+            schematic = cell.get("schematic", [])
+            files += schematic if isinstance(schematic, list) else [schematic]
+        for bench in data.get("bench", []):
+            if "deck" in bench:
+                found.setdefault(pathlib.Path(bench["deck"]).name, set()).update(pathlib.Path(name).name for name in files)
+    return found
+
+
+# A deck that no configuration runs, such as the crossings' bias deck, gets the whole filter's list.
 @pytest.mark.parametrize("deck", sorted(path.name for path in BENCHES.glob("*.sp")))
 def test_deck_includes_no_listed_block(deck):
+    listed = listed_by_deck().get(deck, LISTED)
+    print(f"checking {deck} against {sorted(listed)}")
     names = {path.name for path in includes(BENCHES / deck)}
-    assert not names & LISTED
+    assert not names & listed
+
+
+def test_whole_filter_lists_every_block():
+    assert listed_by_deck()["dc.sp"] == LISTED
 
 
 def test_command_fixture_holds_the_filter_sources_and_load_only():
