@@ -30,12 +30,11 @@ LEFT_COLUMNS = {"in": 2.0, "b": 4.5}
 RIGHT_COLUMNS = {"x2": 2.0, "x1": 4.5}
 PORT_X = 0.5
 
-# met3 stubs for the capacitor array, (x, y) of their right ends in um
-STUB_RIGHT = 264.0
-X1_STUB = (STUB_RIGHT, 45.0)
-X2_STUB = (STUB_RIGHT, 24.0)
-VSS_STUB = (STUB_RIGHT, 4.0)
-STUB_WIDTH = 1.0
+# joins to the capacitor array above the transistors, in um
+STRAP_WIDTH = 1.0
+ARRAY_GAP = 6.0
+VSS_Y = 4.0
+VSS_X = 7.0
 
 
 # capacitor array, units
@@ -53,10 +52,7 @@ PAD = 4.0
 CLEARANCE = 3.0
 LEAD = round(SIDE / 4, 1)
 CUTS = {"via2": (0.2, 0.2), "via3": (0.2, 0.2), "via4": (0.8, 0.8)}
-# The array sits right of the transistors, with its x1 lead level with the x1 stub.
-ARRAY_X = STUB_RIGHT + 6.0
-ARRAY_Y = X1_STUB[1] - 116.2
-JOG_X = STUB_RIGHT + 1.5
+ARRAY_WIDTH = COLUMNS * PITCH - GAP + 2 * (GAP + RING + 0.5)
 
 
 def snap(value):
@@ -204,7 +200,7 @@ def row_length(width, length, units, gate):
 
 
 def transistors(cell):
-    """Both transistor blocks, their joins, stubs and port labels."""
+    """Both transistor blocks, their joins and port labels: (met3 columns, their spans, right edge, top)."""
     draw = Drawing(cell)
 
     # stack both blocks, nMOS below
@@ -232,23 +228,11 @@ def transistors(cell):
     for net, ys in spans.items():
         draw.box("met3", columns[net] - 0.25, min(ys) - 0.25, columns[net] + 0.25, max(ys) + 0.25)
 
-    # add stubs for the capacitors
-    # The x2 stub must pass below the x1 column, and the vss stub below both.
-    assert X2_STUB[1] + STUB_WIDTH < min(spans["x1"]) and VSS_STUB[1] + STUB_WIDTH < min(spans["x2"])
-    for net, (x, y) in {"x1": X1_STUB, "x2": X2_STUB}.items():
-        assert min(spans[net]) < y - STUB_WIDTH / 2 and y + STUB_WIDTH / 2 < max(spans[net])
-        draw.box("met3", columns[net] - 0.25, y - STUB_WIDTH / 2, x, y + STUB_WIDTH / 2)
-    x, y = VSS_STUB
-    for offset in (-0.2, 0.2):
-        draw.via(right - 0.25, y + offset)
-        draw.via2(right - 0.25, y + offset)
-    draw.box("met2", right - 0.45, y - 0.45, right - 0.05, y + 0.45)
-    draw.box("met3", right - 0.45, y - STUB_WIDTH / 2, x, y + STUB_WIDTH / 2)
-
     # label ports
     draw.label("met3", "in", columns["in"], min(spans["in"]))
     draw.label("met1", "vss", RING_X + 0.25, 1.0)
     draw.label("met1", "vdd", RING_X + 0.25, pmos_bottom + 1.0)
+    return columns, spans, right, pmos_top
 
 
 def fill_vias(shapes, box, size, space, margin, holes=()):
@@ -266,12 +250,12 @@ def fill_vias(shapes, box, size, space, margin, holes=()):
 
 
 def draw_capacitors(cell, x, y):
-    """C1 and C2 with the lower-left corner at (x, y): the x1 and x2 pads (DBox, met2 to met5)."""
+    """C1 and C2 with the lower-left corner at (x, y): the x1 and x2 pads on the bottom edge (DBox, met2 to met5)."""
     layout = cell.layout()
     names = ("met2", "via2", "met3", "via3", "met4", "via4", "met5", "capm")
     shapes = {name: cell.shapes(layout.layer(*LAYERS[name])) for name in names}
     margin = GAP + RING + 0.5
-    left, bottom = x + PAD + CLEARANCE + margin, y + margin
+    left, bottom = x + margin, y + PAD + CLEARANCE + margin
 
     def unit_box(row, column):
         return db.DBox(left + column * PITCH, bottom + row * PITCH, left + column * PITCH + SIDE, bottom + row * PITCH + SIDE)
@@ -281,10 +265,10 @@ def draw_capacitors(cell, x, y):
             return "vss"
         return "x1" if (row, column) in C1_UNITS else "x2"
 
-    # Magic cannot stack via4 on a top-plate via3, so every unit keeps this site on its upper arm free of via3.
+    # Magic cannot stack via4 on a top-plate via3, so every unit keeps this site on its right arm free of via3.
     def lead_site(row, column):
         centre = unit_box(row, column).center()
-        return db.DBox(centre.x - 1.2, centre.y + LEAD - 1.2, centre.x + 1.2, centre.y + LEAD + 1.2)
+        return db.DBox(centre.x + LEAD - 1.2, centre.y - 1.2, centre.x + LEAD + 1.2, centre.y + 1.2)
 
     def stack(box, upper, lower):
         names = ["met2", "via2", "met3", "via3", "met4", "via4", "met5"]
@@ -310,8 +294,8 @@ def draw_capacitors(cell, x, y):
             shapes["capm"].insert(plate)
             shapes["met4"].insert(across)
             shapes["met4"].insert(up)
-            fill_vias(shapes["via3"], across, 0.2, 0.6, 0.5)
-            fill_vias(shapes["via3"], up, 0.2, 0.6, 0.5, holes=(across, lead_site(row, column)))
+            fill_vias(shapes["via3"], across, 0.2, 0.6, 0.5, holes=(lead_site(row, column),))
+            fill_vias(shapes["via3"], up, 0.2, 0.6, 0.5, holes=(across,))
 
     # strap neighbours of one net
     for row in range(ROWS):
@@ -340,48 +324,58 @@ def draw_capacitors(cell, x, y):
         centre = unit_box(ROWS - 1, index).center()
         shapes["met4"].insert(db.DBox(centre.x - STRAP / 2, centre.y, centre.x + STRAP / 2, outer.top))
 
-    # run met5 leads to the pads
-    # All three leads start in column 3, so the units under the x1 lead see the same wiring as those under x2.
-    # The row 4 lead carries no pad and only mirrors the row 2 lead about C1.
+    # run met5 leads down to the pads
+    # All three leads start in row 2, so the units under the x1 lead see the same wiring as those under x2.
+    # The column 5 lead carries no pad and only mirrors the column 3 lead about C1.
     pads = {}
-    for row, name in ((2, "x2"), (3, "x1"), (4, None)):
-        site = lead_site(row, 3)
+    for column, name in ((3, "x2"), (4, "x1"), (5, None)):
+        site = lead_site(2, column)
         centre = site.center()
         fill_vias(shapes["via4"], site, 0.8, 0.8, 0.0)
-        start = x if name else outer.left
-        shapes["met5"].insert(db.DBox(start, centre.y - PAD / 2, centre.x + PAD / 2, centre.y + PAD / 2))
+        start = y if name else outer.bottom
+        shapes["met5"].insert(db.DBox(centre.x - PAD / 2, start, centre.x + PAD / 2, centre.y + PAD / 2))
         if name:
-            pads[name] = db.DBox(x, centre.y - PAD / 2, x + PAD, centre.y + PAD / 2)
+            pads[name] = db.DBox(centre.x - PAD / 2, y, centre.x + PAD / 2, y + PAD)
             stack(pads[name], "met5", "met2")
 
     return pads
 
 
-def join(cell, pads):
-    """met3 straps from the transistor stubs to the capacitor pads and the bottom plate."""
+def join(cell, transistor_part, pads, array_y):
+    """met3 from the x1 and x2 columns up to the capacitor pads, and from the nMOS ring up to the bottom plate."""
     draw = Drawing(cell)
-    half = STUB_WIDTH / 2
-    x1, x2 = pads["x1"], pads["x2"]
-    assert x1.bottom < X1_STUB[1] - half and X1_STUB[1] + half < x1.top
-    draw.box("met3", STUB_RIGHT, X1_STUB[1] - half, x1.left + 0.5, X1_STUB[1] + half)
+    columns, spans, right, top = transistor_part
+    half = STRAP_WIDTH / 2
 
-    # step x2 down to its pad
-    level = x2.center().y
-    draw.box("met3", STUB_RIGHT, X2_STUB[1] - half, JOG_X + half, X2_STUB[1] + half)
-    draw.box("met3", JOG_X - half, level - half, JOG_X + half, X2_STUB[1] + half)
-    draw.box("met3", JOG_X - half, level - half, x2.left + 0.5, level + half)
+    # The x2 strap runs below the x1 strap and turns up left of the x1 pad, so the two never cross.
+    assert pads["x2"].center().x < pads["x1"].center().x < columns["x2"] < columns["x1"]
+    for net, level in (("x2", array_y - 3.5), ("x1", array_y - 2.0)):
+        assert top + half < level
+        pad = pads[net].center().x
+        draw.box("met3", columns[net] - 0.25, max(spans[net]), columns[net] + 0.25, level + half)
+        draw.box("met3", pad - half, level - half, columns[net] + 0.25, level + half)
+        draw.box("met3", pad - half, level - half, pad + half, array_y + 1.0)
 
-    # run vss into the shared bottom plate
-    assert VSS_STUB[1] + half < level - half and ARRAY_Y < VSS_STUB[1] - half
-    draw.box("met3", STUB_RIGHT, VSS_STUB[1] - half, ARRAY_X + PAD + CLEARANCE + 1.0, VSS_STUB[1] + half)
+    # tie the bottom plate to vss on the nMOS ring, below both columns
+    assert VSS_Y + half < min(spans["x2"] + spans["x1"])
+    for offset in (-0.2, 0.2):
+        draw.via(right - 0.25, VSS_Y + offset)
+        draw.via2(right - 0.25, VSS_Y + offset)
+    draw.box("met2", right - 0.45, VSS_Y - 0.45, right - 0.05, VSS_Y + 0.45)
+    draw.box("met3", right - 0.45, VSS_Y - half, right + VSS_X + half, VSS_Y + half)
+    draw.box("met3", right + VSS_X - half, VSS_Y - half, right + VSS_X + half, array_y + PAD + CLEARANCE + 1.0)
 
 
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("biquad")
-    transistors(cell)
-    join(cell, draw_capacitors(cell, ARRAY_X, ARRAY_Y))
+    transistor_part = transistors(cell)
+
+    # centre the capacitor array above the transistors
+    _, _, right, top = transistor_part
+    array_x, array_y = (RING_X + right - ARRAY_WIDTH) / 2, top + ARRAY_GAP
+    join(cell, transistor_part, draw_capacitors(cell, snap(array_x), snap(array_y)), snap(array_y))
 
     path = pathlib.Path("build/gds/biquad.gds")
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -10,7 +10,7 @@ def main():
     parser = argparse.ArgumentParser(description="Write a PNG of a GDS with the PDK's layer colours.")
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=600)
     parser.add_argument("--height", type=int, default=700)
     args = parser.parse_args()
 
