@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading, and a second set of cases was read against the plan and the specification later. The trim and adder change that followed the first simulations was reviewed again by one fresh reviewer, by reading only. Each finding below has its failing case, its severity, the fix (or the reason for none) and the bench, row or run of this project that covers it. All figures come from the schematic. Those marked "full run" come from ``signoff run signoff/prism_biquad.toml`` as started by ``make test``; those marked "hand run" come from the single command given with them.
+The plan was reviewed before design by reading, and a second set of cases was read against the plan and the specification later. The trim and adder change that followed the first simulations was reviewed again by one fresh reviewer, by reading only. Each finding below has its failing case, its severity, the fix (or the reason for none) and the bench, row or run of this project that covers it. The figures of entries 1 to 14 come from the schematic as it stood when each entry was written, before the core was drawn and resized. Entries 15 to 22 say for each figure whether it comes from the schematic or the extracted core. Figures marked "full run" come from ``signoff run signoff/prism_biquad.toml`` as started by ``make test``; those marked "hand run" come from the single command given with them.
 
 Plan review
 -----------
@@ -115,3 +115,58 @@ The change makes the output adder 1:2 (diode at 5 uA, P_C at 20 uA, C2 doubled),
      - Read, not simulated.
 
 The reviewer also worked through the DC balance, signal range at the picked codes, THD (about -44 dB worst by hand), headroom at ss, 125 C, 2.97 V, offset (about 233 nA by hand), DC gain, drift, supply, trim decode, switch resistance and the MIM rules, and found them to hold.
+
+Review of the first circuit and the drawn-core plan
+---------------------------------------------------
+
+The landed first circuit was read as at a design review and its benches were run at the three corners. The plan for the drawn core and the model was then read by one fresh reviewer against the specification and the landed design. Entries 15 to 17 come from the review of the circuit and 18 to 22 from the review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 22 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The systematic output offset is several times the sigma limit and follows the supply, because the nMOS copies and sinks at the pMOS-diode nodes (A, B, C) and the pMOS copies into the nMOS-diode nodes (X1, X2, ``iout``) sit at a Vds that follows vdd while their diodes do not.
+     - no row (the specification bounds only the sigma), seen by a user as DC error
+     - None in the circuit. Reported at each corner and supply end and explained in the design note "Systematic output offset".
+     - ``make crossings`` (schematic): +361 nA at tt and 2.97 V, +1117 nA at 3.63 V, 1.0 to 1.6 uA per volt over the three corners, in "Crossings of the corners" and the design note. The full run (extracted core) reads +632 nA at tt and 3.3 V.
+   * - 16
+     - The 200 kohm sensor resistance against the input diode's 1/gm takes 0.3 to 0.5 dB of the DC gain band, so the trimmed slow part at 125 C and 2.97 V reads close to -0.8 dB.
+     - margin risk on dc_gain and function_corners after extraction
+     - None. Raising the input diode's gm is the lever if a row moves.
+     - Rows dc_gain (-0.57 dB at fast_hot, 125 C, 2.97 V) and trimmed_dc_gain (-0.61 dB at slow_cold, 125 C, 2.97 V), full run with the core extracted.
+   * - 17
+     - Drift had 1.3 % of margin on the schematic (slow_cold, 125 C, 2.97 V).
+     - margin risk on f0_drift, judged on the extracted core
+     - Judged on the extracted core. A miss is mended in the circuit or the layout.
+     - Row f0_drift, -12.6 % at slow_cold, 125 C, 2.97 V, full run with the core extracted (-12.8 % on the schematic, hand run ``signoff sim signoff/prism_biquad.toml drift --schematic``).
+   * - 18
+     - The dc bench and the drift command read vds and vdsat of core devices through device probes, which are ngspice errors on the flat, renumbered extracted core, and the command decks included the schematic core beside the extracted one.
+     - blocks f0_drift, offset_sigma, supply_current and every trimmed row
+     - Benches see the core through its nets. Core headroom comes from replicas of the core devices held by ideal voltage copies at the voltages of their nets. The trim and drift decks include the sources, the load and ``prism_biquad.spice`` only.
+     - Rows headroom (0.73 V) and trimmed_headroom (0.59 V), full run with the core extracted. The trim command's log names the core it simulates ("flat biquad of 139 devices and 31 capacitors, as extracted"). pytest checks each replica's size against its cell and that no deck includes a block that its configuration lists.
+   * - 19
+     - int_lossless alone has a right-half-plane pole when e < 0, so no integrating servo can hold it, and the extracted core's inner nets can be probed but not driven.
+     - blocks model_f0
+     - The core is to be characterised at its ports with a proportional current feedback of known gain.
+     - Not built yet. The model bench stands in the pending list.
+   * - 20
+     - With t1 = C1/gm1 and t2 = C2/gm2 no parameter group of the model carries R or C alone, and the fixed sensor share of X2 falls in no group.
+     - blocks the error budget
+     - The model is to take C1, C2, gm1 and gm2 apart, C from the MIM units at the corner, with a bias-share term and a printed residue.
+     - Not built yet. The model and the datasheet stand in the pending list.
+   * - 21
+     - Rows of one-gate fingers end on a drain, so an end dummy is not shorted and netgen reports extra devices. ABCCBA cannot be drawn with one-gate fingers.
+     - blocks the core's LVS
+     - Rows of two-gate units (source, gate, drain, gate, source) with the sources on the rail, so every row ends on the rail and each end dummy is wholly on it. Dummy MIM units have both plates on vss.
+     - ``signoff run signoff/prism_biquad_core.toml`` (full run): LVS matches 52 devices and 6 ports, zero DRC errors in both decks. The planted layout fault (a sixth C1 unit) fails LVS.
+   * - 22
+     - A linear model shows no distortion, so the linearity records sent to the model would be false.
+     - a false record
+     - Each state diode is to follow its square law in the model, with the model's THD printed beside the tran bench's.
+     - Not built yet. The model stands in the pending list.
