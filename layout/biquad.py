@@ -36,7 +36,6 @@ ARRAY_GAP = 6.0
 VSS_Y = 4.0
 VSS_X = 7.0
 
-
 # capacitor array, units
 # SIDE must stay a multiple of 0.01 um, so that every unit centre is on the 5 nm grid.
 SIDE = 28.0
@@ -52,7 +51,8 @@ PAD = 4.0
 CLEARANCE = 3.0
 LEAD = round(SIDE / 4, 1)
 CUTS = {"via2": (0.2, 0.2), "via3": (0.2, 0.2), "via4": (0.8, 0.8)}
-ARRAY_WIDTH = COLUMNS * PITCH - GAP + 2 * (GAP + RING + 0.5)
+MARGIN = GAP + RING + 0.5
+ARRAY_WIDTH = COLUMNS * PITCH - GAP + 2 * MARGIN
 
 
 def snap(value):
@@ -240,8 +240,8 @@ def fill_vias(shapes, box, size, space, margin, holes=()):
     pitch = size + space
     count_x = int((box.width() - 2 * margin - size) / pitch + 1e-9) + 1
     count_y = int((box.height() - 2 * margin - size) / pitch + 1e-9) + 1
-    x0 = round((box.center().x - ((count_x - 1) * pitch + size) / 2) / 0.005) * 0.005
-    y0 = round((box.center().y - ((count_y - 1) * pitch + size) / 2) / 0.005) * 0.005
+    x0 = snap(box.center().x - ((count_x - 1) * pitch + size) / 2)
+    y0 = snap(box.center().y - ((count_y - 1) * pitch + size) / 2)
     for i in range(count_x):
         for j in range(count_y):
             cut = db.DBox(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
@@ -254,8 +254,7 @@ def draw_capacitors(cell, x, y):
     layout = cell.layout()
     names = ("met2", "via2", "met3", "via3", "met4", "via4", "met5", "capm")
     shapes = {name: cell.shapes(layout.layer(*LAYERS[name])) for name in names}
-    margin = GAP + RING + 0.5
-    left, bottom = x + margin, y + PAD + CLEARANCE + margin
+    left, bottom = x + MARGIN, y + PAD + CLEARANCE + MARGIN
 
     def unit_box(row, column):
         return db.DBox(left + column * PITCH, bottom + row * PITCH, left + column * PITCH + SIDE, bottom + row * PITCH + SIDE)
@@ -280,7 +279,7 @@ def draw_capacitors(cell, x, y):
 
     # draw shared bottom plate
     array = db.DBox(left, bottom, left + COLUMNS * PITCH - GAP, bottom + ROWS * PITCH - GAP)
-    shapes["met3"].insert(array.enlarged(margin, margin))
+    shapes["met3"].insert(array.enlarged(MARGIN, MARGIN))
 
     # draw units with a met4 cross
     # The top plate is contacted along a cross and not over its whole area, because Magic counts
