@@ -1,5 +1,6 @@
 # Bench netlist tests
 
+import importlib.util
 import pathlib
 import re
 import tomllib
@@ -45,13 +46,29 @@ def includes(path):
 
 # Replicas of the core devices
 
+def drawn_gates():
+    """(finger width, length) of every row of the layout script."""
+    spec = importlib.util.spec_from_file_location("biquad_layout", ROOT / "layout" / "biquad.py")
+    layout = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(layout)
+    return {(width, length) for width, length, _, _ in layout.NMOS_ROWS + layout.PMOS_ROWS}
+
+
+def size(words, key):
+    return float(next(word for word in words if word.startswith(f"{key}="))[len(key) + 1:])
+
+
 @pytest.mark.parametrize("replica", sorted(REPLICAS))
-def test_replica_has_the_model_and_geometry_of_its_core_device(replica):
+def test_replica_is_one_drawn_gate_of_its_core_device(replica):
     cell, device = REPLICAS[replica]
-    print(f"comparing {replica} with {cell} {device}")
+    print(f"comparing {replica} with {cell} {device} and the layout rows")
     copy = instances(BENCHES / "headroom.spice")[replica]
     original = instances(CELLS / f"{cell}.spice")[device]
-    assert copy[5:] == original[5:]
+    assert copy[5] == original[5]
+    assert size(copy, "l") == size(original, "l")
+    assert (size(copy, "w"), size(copy, "l")) in drawn_gates()
+    gates = size(original, "w") / size(copy, "w")
+    assert gates in (2, 4)
 
 
 def test_every_replica_is_checked():
