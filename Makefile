@@ -37,7 +37,7 @@ signoff:
 	@cat signoff/pending
 
 # shortest benches at the crossings of the corners, outside CI
-crossings:
+crossings: layout
 	python3 benches/crossings.py
 
 # one bench at one corner, e.g. make step CORNER=slow_cold

@@ -86,7 +86,8 @@ def write_config(path, corners, codes):
     library = {key: value for key, value in project["library"].items() if key in ("cells", "schematic")}
     lines += ["[library]", *(f"{key} = {toml_value(value)}" for key, value in library.items()), ""]
     for cell in project.get("cell", []):
-        lines += ["[[cell]]", *(f"{key} = {toml_value(value)}" for key, value in cell.items() if key in ("name", "schematic")), ""]
+        lines += ["[[cell]]", *(f"{key} = {toml_value(value)}" for key, value in cell.items()
+                                 if key in ("name", "layout", "schematic", "ports", "parasitics")), ""]
     lines += ["[spice]", f"init = {toml_value(project['spice']['init'])}", ""]
     benches = [bench for bench in project["bench"] if bench["name"] in ("ac", "dc", "trim")]
     benches += [{"name": "bias", "deck": "benches/bias.sp"}, {"name": "offset_terms", "deck": "benches/offset_terms.sp"}]
@@ -96,9 +97,10 @@ def write_config(path, corners, codes):
         handle.write("\n".join(lines))
 
 
-def simulate(config, out, benches, corners, at=()):
-    command = ["signoff", "sim", "-j", "2", config, *benches, "--corner", ",".join(corners), "--schematic",
-               "--samples", "0", "--out", out, *(word for pair in at for word in ("--at", pair))]
+def simulate(config, out, benches, corners, at=(), schematic=False):
+    command = ["signoff", "sim", "-j", "2", config, *benches, "--corner", ",".join(corners),
+               *(["--schematic"] if schematic else []), "--samples", "0", "--out", out,
+               *(word for pair in at for word in ("--at", pair))]
     print(f"crossings: {' '.join(command)}", file=sys.stderr, flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     with open(os.path.join(ROOT, out + ".log"), "w") as handle:
@@ -180,9 +182,10 @@ def main():
     failures |= check_failures
 
     # systematic offset at the project's corners and supply ends, default code
+    # The term deck probes devices inside the core, so this one runs on the schematic.
     _, high_vdd = ends(rows, "vdd")
     offsets, offset_failures = simulate(config, f"{args.out}/offset", ["dc", "offset_terms"], list(corners),
-                                        [f"vdd={low_vdd:g},{high_vdd:g}"])
+                                        [f"vdd={low_vdd:g},{high_vdd:g}"], schematic=True)
     failures |= offset_failures
 
     # table of the crossings

@@ -12,9 +12,9 @@ Run them from the project's root::
 
     make crossings
 
-The command (``benches/crossings.py``) writes a models configuration ``build/crossings/xing_crossings.toml`` with the project's corners and the crossings and no rows, runs the trim bench once for each process and passive pair, then the bias, ac and dc benches at each crossing with its code, and writes the tables below to ``build/crossings/table.txt``. It uses ``signoff sim`` on the schematic with two runs at once and one ngspice thread a run, and takes under a minute. It is not part of CI, and it judges its figures against the rows of ``signoff/prism_biquad.limits.toml`` and ``signoff/prism_biquad.toml`` itself. As a check that the code reaches the decks, the ac bench is also run at 27 C and 3.3 V with the picked code, and its f0 must agree with the trim bench's within 0.5 %.
+The command (``benches/crossings.py``) writes a models configuration ``build/crossings/xing_crossings.toml`` with the project's corners and the crossings and no rows, runs the trim bench once for each process and passive pair, then the bias, ac and dc benches at each crossing with its code, and writes the tables below to ``build/crossings/table.txt``. It uses ``signoff sim`` with the biquad core extracted from its layout (``make crossings`` draws it first), two runs at once and one ngspice thread a run, and takes under a minute. It is not part of CI, and it judges its figures against the rows of ``signoff/prism_biquad.limits.toml`` and ``signoff/prism_biquad.toml`` itself. As a check that the code reaches the decks, the ac bench is also run at 27 C and 3.3 V with the picked code, and its f0 must agree with the trim bench's within 0.5 %.
 
-Every figure on this page is from the schematic (transistors, junction areas and the estimated wire loads on the bias lines, no layout), and every one but the offset at tt and 3.3 V was made by ``make crossings``.
+The crossings' figures come from the core extracted with capacitance only, and the bias, input buffer and adder as schematics (transistors, junction areas and the estimated wire loads). The systematic offset and its terms come from the schematic of every block, because the term deck probes devices inside the core, and a DC current does not see the wire loads that the extraction adds. Every figure but the offset at tt and 3.3 V was made by ``make crossings``.
 
 Crossings
 ---------
@@ -75,77 +75,77 @@ The f0 drift is the crossing's f0 over the f0 that the trim bench reads at the p
      - headroom (V)
      - reference start-up (%)
    * - ss_high_cold
-     - 3
-     - -0.44
-     - 1058
-     - 6.25
+     - 2
+     - 1.37
+     - 1072
+     - 5.73
      - -0.35
-     - 0.20
-     - 245
-     - 154
-     - 1.10
+     - 0.23
+     - -181
+     - 165
+     - 1.08
      - 100
    * - ff_low_hot
-     - 12
-     - -1.25
-     - 862
-     - -12.75
-     - -0.48
-     - 0.27
-     - 608
-     - 161
-     - 0.83
+     - 11
+     - 2.73
+     - 903
+     - -12.11
+     - -0.50
+     - 0.31
+     - 701
+     - 184
+     - 0.87
      - 100
    * - ff_high_cold
      - 2
-     - 1.11
-     - 1075
-     - 6.31
+     - -0.36
+     - 1057
+     - 6.08
      - -0.32
-     - 0.20
-     - 417
+     - 0.24
+     - 287
      - 158
      - 1.14
      - 100
    * - ff_high_hot
      - 2
-     - 1.11
-     - 887
-     - -12.30
+     - -0.36
+     - 876
+     - -12.09
      - -0.56
-     - 0.08
-     - 115
-     - 291
-     - 0.71
+     - 0.10
+     - 449
+     - 293
+     - 0.72
      - 100
    * - ss_low_cold
      - 12
-     - 0.73
-     - 1089
-     - 8.09
+     - -2.23
+     - 1054
+     - 7.83
      - -0.32
-     - 0.57
-     - 351
-     - 102
-     - 1.12
+     - 0.62
+     - 19
+     - 101
+     - 1.13
      - 100
    * - ss_low_hot
      - 12
-     - 0.73
-     - 881
-     - -12.59
+     - -2.23
+     - 857
+     - -12.31
      - -0.52
-     - 0.27
-     - 419
+     - 0.31
+     - 328
      - 170
      - 0.94
      - 100
 
-Every block works at every crossing. The bias starts on the first ramp (100 %), and the filter holds its DC gain, peaking, drift, headroom and f0 after trim within the rows.
+Every block works at every crossing. The bias starts on the first ramp (100 %), and the filter holds its DC gain, peaking, drift, headroom and f0 after trim within the rows. Peaking is largest at ss_low_cold (0.62 dB, code 12).
 
-The one row that is missed is the project's trim step (6 % at most). It is missed at ff_low_hot, ss_low_cold and ss_low_hot, the three crossings with res and cap low. It reads 7.24 % for ff with res and cap low (the figure that fast_hot already gives) and 7.45 % for ss with res and cap low, in both cases between codes 14 and 15. The picked code 12 lies two codes away from that step, and the f0 after trim is at most 1.25 % from 1 MHz. The design note "Trim step above 6 %" covers the step.
+The one row that is missed is the project's trim step (6 % at most). It is missed at ff_low_hot, ss_low_cold and ss_low_hot, the three crossings with res and cap low. It reads 7.27 % for ff with res and cap low (the figure that fast_hot already gives) and 7.45 % for ss with res and cap low, in both cases between codes 14 and 15. The picked codes 11 and 12 lie two and more codes away from that step, and the f0 after trim is at most 2.73 % from 1 MHz. The design note "Trim step above 6 %" covers the step.
 
-The supply current reaches 291 uA at ff_high_hot, where code 2 and 125 C give the largest bias current. The supply current row (300 uA) holds at tt only.
+The supply current reaches 293 uA at ff_high_hot, where code 2 and 125 C give the largest bias current. The supply current row (300 uA) holds at tt only.
 
 Systematic output offset
 ------------------------

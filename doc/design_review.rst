@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading, and a second set of cases was read against the plan and the specification later. The trim and adder change that followed the first simulations was reviewed again by one fresh reviewer, by reading only. Each finding below has its failing case, its severity, the fix (or the reason for none) and the bench, row or run of this project that covers it. The figures of entries 1 to 14 come from the schematic as it stood when each entry was written, before the core was drawn and resized. Entries 15 to 22 say for each figure whether it comes from the schematic or the extracted core. Figures marked "full run" come from ``signoff run signoff/prism_biquad.toml`` as started by ``make test``; those marked "hand run" come from the single command given with them.
+The plan was reviewed before design by reading, and a second set of cases was read against the plan and the specification later. The trim and adder change that followed the first simulations was reviewed again by one fresh reviewer, by reading only. Each finding below has its failing case, its severity, the fix (or the reason for none) and the bench, row or run of this project that covers it. The figures of entries 1 to 14 come from the schematic as it stood when each entry was written, before the core was drawn and resized. Entries 15 to 24 say for each figure whether it comes from the schematic or the extracted core. Figures marked "full run" come from ``signoff run signoff/prism_biquad.toml`` as started by ``make test``; those marked "hand run" come from the single command given with them.
 
 Plan review
 -----------
@@ -170,3 +170,28 @@ The landed first circuit was read as at a design review and its benches were run
      - a false record
      - Each state diode is to follow its square law in the model, with the model's THD printed beside the tran bench's.
      - Not built yet. The model stands in the pending list.
+
+Review of the drawn core and the resizing
+-----------------------------------------
+
+The drawn core, the MIM units, the resizing for the offset sigma and the benches that see the core through its nets were read by one fresh reviewer, by reading only. The reviewer found no fault that blocks a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 22 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The headroom replicas had the schematic's widths (10 to 49.5 um), while the extracted core is built of single gates of 5 to 12.375 um. The PDK bins its g5v0d10v5 models by width and scales each device's corner threshold shift with 1/w, so a replica read a device that the core does not contain (about 0.7 mV of threshold at ss, by hand).
+     - a weak check
+     - Each replica is one gate of its core device as drawn.
+     - pytest checks that each replica's size is a gate of the layout script's rows and a whole part of its cell's device. Rows headroom and trimmed_headroom, full run with the core extracted.
+   * - 24
+     - With the core's wire loads removed for LVS, the crossings ran on a schematic core with no load on B, X1 or X2, where the extraction shows about 113 fF on B alone, so their peaking read low (0.34 dB on the schematic against 0.39 dB extracted at fast_hot).
+     - a weak check on the crossings record
+     - ``make crossings`` runs its bias, ac, dc and trim benches with the core extracted. Only the systematic offset and its terms stay on the schematic, because the term deck probes core devices and a DC current does not see wire capacitance.
+     - ``make crossings``, page "Crossings of the corners": peaking at most 0.62 dB (ss_low_cold), core extracted.

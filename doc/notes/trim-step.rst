@@ -1,7 +1,7 @@
 Trim step above 6 %
 ===================
 
-The largest f0 step between adjacent codes is held to 6 % by a row of this project, so that the picked code lies within 3 % of 1 MHz. On the schematic of the first circuit the trim bench read 6.54 % at tt, 6.03 % at slow_cold and 7.22 % at fast_hot, in every case at codes 14 to 15. With the core drawn and extracted it reads 6.54 %, 5.99 % and 7.27 % (full run of ``make test``), and the crossings of ss with res and cap low read 7.46 % on the schematic (``make crossings``). The row stays unmet and is listed as open.
+The largest f0 step between adjacent codes is held to 6 % by a row of this project, so that the picked code lies within 3 % of 1 MHz. On the schematic of the first circuit the trim bench read 6.54 % at tt, 6.03 % at slow_cold and 7.22 % at fast_hot, in every case at codes 14 to 15. With the core drawn and extracted it reads 6.54 %, 5.99 % and 7.27 % (full run of ``make test``), and the crossings of ss with res and cap low read 7.45 % with the core extracted (``make crossings``). The row stays unmet and is listed as open.
 
 Attempts
 --------
