@@ -149,7 +149,7 @@ The landed first circuit was read as at a design review and its benches were run
      - The dc bench and the drift command read vds and vdsat of core devices through device probes, which are ngspice errors on the flat, renumbered extracted core, and the command decks included the schematic core beside the extracted one.
      - blocks f0_drift, offset_sigma, supply_current and every trimmed row
      - Benches see the core through its nets. Core headroom comes from replicas of the core devices held by ideal voltage copies at the voltages of their nets. The trim and drift decks include the sources, the load and ``prism_biquad.spice`` only.
-     - Rows headroom (0.73 V) and trimmed_headroom (0.59 V), full run with the core extracted. The trim command's log names the core it simulates ("flat biquad of 139 devices and 31 capacitors, as extracted"). pytest checks each replica's size against its cell and that no deck includes a block that its configuration lists.
+     - Rows headroom (0.73 V) and trimmed_headroom (0.58 V), full run with the core extracted. The trim command's log names the core it simulates ("flat biquad of 139 devices and 31 capacitors, as extracted"). pytest checks each replica's size against its cell and that no deck includes a block that its configuration lists.
    * - 19
      - int_lossless alone has a right-half-plane pole when e < 0, so no integrating servo can hold it, and the extracted core's inner nets can be probed but not driven.
      - blocks model_f0

@@ -66,10 +66,10 @@ The project holds its trim ladder and the trimmed part to rows of its own. The t
 | tone gain at the picked code | +/-0.8 dB | -0.60 dB | slow_cold, 125 C, 2.97 V | -0.58 dB | met |
 | THD at the picked code | -36 dB | -42.4 dB | fast_hot, -40 C, 2.97 V | -41.5 dB | met |
 | settling at the picked code | 3 us | 1.48 us | fast_hot, -40 C, 3.63 V | 1.53 us | met |
-| headroom (vds - vdsat) at the picked code | at least 0.15 V | 0.59 V | slow_cold, 125 C, 2.97 V | 0.67 V | met |
+| headroom (vds - vdsat) at the picked code | at least 0.15 V | 0.58 V | slow_cold, 125 C, 2.97 V | 0.66 V | met |
 | headroom at the default code | at least 0.15 V | 0.73 V | fast_hot | 0.72 V | met |
 
-The headroom of the core's devices is read from replicas in the benches, each with the model and size of one core device and held by ideal voltage copies at the voltages of that device's nets, because the extracted core is flat and its devices cannot be probed.
+The headroom of the core's devices is read from replicas in the benches, each one gate of a core device as drawn and held by ideal voltage copies at the voltages of that device's nets, because the extracted core is flat and its devices cannot be probed. Note that the schematic lists each core device as one wide transistor, while the layout builds it of gates of 5 to 12.4 um that the PDK's models bin apart, so part of the difference between the two columns comes from the devices' widths and not from the wiring.
 
 At the default code the extracted core runs at 1007 kHz (tt), 876 kHz (slow_cold) and 1166 kHz (fast_hot), against 1030, 900 and 1189 kHz on the schematic (ac bench of the same two runs). The trim picks codes 7, 2 and 11.
 
