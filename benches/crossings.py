@@ -17,6 +17,7 @@ NAME = "xing_crossings"
 TRIM_AT = {"temp": trim.TRIM_TEMP, "vdd": trim.TRIM_VDD}
 RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
+OFFSET_TERMS = ("nbias", "na_sink", "pb_source", "sensor", "x1", "b", "cancel", "adder", "sum")
 
 # rows whose figure comes from another bench at a crossing
 FIGURE_AT_CROSSING = {
@@ -213,15 +214,13 @@ def main():
         text = ["-" if value is None else f"{value:.4g}" for value in cells]
         report.append(f"{name} | {crossing['process']} | {crossing['res']} | {crossing['temp']:g} | " + " | ".join(text))
 
-    report.append("\ncorner | vdd | offset nA | " + " | ".join(f"{term}" for term in ("nbias", "na_sink", "pb_source", "sensor",
-                                                                           "x1", "b", "cancel", "adder", "sum")))
+    report.append("\ncorner | vdd | offset nA | " + " | ".join(OFFSET_TERMS))
     for corner in corners:
         for vdd in (low_vdd, high_vdd):
             where = f"vdd={vdd:g}"
             dc = offsets.get(("dc", corner, where), {})
             terms = offsets.get(("offset_terms", corner, where), {})
-            cells = [dc.get("offset_na")] + [terms.get(f"offset_{term}_na") for term in
-                                             ("nbias", "na_sink", "pb_source", "sensor", "x1", "b", "cancel", "adder", "sum")]
+            cells = [dc.get("offset_na")] + [terms.get(f"offset_{term}_na") for term in OFFSET_TERMS]
             text = ["-" if value is None else f"{value:.1f}" for value in cells]
             report.append(f"{corner} | {vdd:g} | " + " | ".join(text))
             dv = [f"{term} {terms[f'dv_{term}_mv']:.0f}" for term in ("nbias", "na", "pb", "sensor", "x1", "b", "cancel", "fb", "out")
