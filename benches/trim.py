@@ -176,7 +176,12 @@ def run_deck(folder, name, source, body, core, extra=()):
         ".end",
         "",
     ]
-    deck = os.path.join(folder, f"{name}.sp")
+    return run_ngspice(folder, name, lines)
+
+
+def run_ngspice(folder, name, lines):
+    """Write a deck into the run folder, run it in batch mode and return its standard output."""
+    deck = os.path.abspath(os.path.join(folder, f"{name}.sp"))
     with open(deck, "w") as handle:
         handle.write("\n".join(lines))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:

@@ -41,7 +41,8 @@ XC2AC x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XC2AD x2 vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * loss-cancelling copy back into B, output copy
-* The copy sits about 0.5 V above X2 in Vds, so it over-cancels by about 0.9 % (e < 0).
+* The copy's larger Vds over-cancels by about 0.6 %, but the output conductances at B and X2
+* add about 1.1 % of loss, so the residual loss e is about +0.5 % at tt.
 XMNF in x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25.5 l=12 ad=7.395 as=7.395 pd=51.58 ps=51.58
 XMNO out x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25.5 l=12 ad=7.395 as=7.395 pd=51.58 ps=51.58
 

@@ -6,6 +6,8 @@ The largest f0 step between adjacent codes is held to 6 % by a row of this proje
 Attempts
 --------
 
+Each attempt has a record of its own ("Trim step, attempt 1" to "attempt 3"), which the row trim_step lists as out of reach.
+
 1. Series ladder of 0.72 to 1.56 times the default R, adder 1:1. The span failed before the step could be judged (0.78 times at code 15).
 2. Conductance ladder, G(0) = 1.45 and G(15) = 0.60 of the default, adder 1:1, then G(15) lowered to 0.40 to reach the span. The step read 6.5 % at slow_cold to 7.0 % at fast_hot.
 3. Adder 1:2 and conductance ladder with G15 = 8 dg. The step reads 6.0 % to 7.2 %, the figure above.
