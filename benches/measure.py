@@ -116,12 +116,8 @@ POINTS_PER_PERIOD = 128
 HARMONICS = range(2, 10)
 
 
-def tone(time, signal, freq, periods):
-    """Return (dc, amplitude, thd_db) over the last whole periods of a record.
-
-    The amplitude is the peak value of the fundamental. THD covers harmonics
-    2 to 9.
-    """
+def _coherent_dft(time, signal, freq, periods):
+    """DFT of the last whole periods of a record, resampled coherently and scaled by the point count."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if not freq > 0:
@@ -147,9 +143,19 @@ def tone(time, signal, freq, periods):
     grid = np.clip(grid, time[0], time[-1])
     first = max(np.searchsorted(time, start) - 2, 0)
     uniform = _hermite(time[first:], signal[first:], grid)
+    return np.fft.rfft(uniform) / count
+
+
+def tone(time, signal, freq, periods):
+    """Return (dc, amplitude, thd_db) over the last whole periods of a record.
+
+    The amplitude is the peak value of the fundamental. THD covers harmonics
+    2 to 9.
+    """
+    spectrum = _coherent_dft(time, signal, freq, periods)
+    periods = int(periods)
 
     # take amplitudes from the DFT bins of each harmonic
-    spectrum = np.fft.rfft(uniform) / count
     dc = float(spectrum[0].real)
     amplitude = float(2 * abs(spectrum[periods]))
     if amplitude == 0:
@@ -157,6 +163,39 @@ def tone(time, signal, freq, periods):
     harmonic_power = sum(abs(2 * spectrum[h * periods]) ** 2 for h in HARMONICS)
     thd_db = 10 * math.log10(harmonic_power / amplitude**2) if harmonic_power > 0 else -math.inf
     return dc, amplitude, thd_db
+
+
+def tone_spectrum(time, signal, freq, periods):
+    """Return (frequency, amplitude) of every DFT bin over the last whole periods of a record.
+
+    The bins are freq / periods apart, so harmonic k sits in bin k * periods.
+    Amplitudes are peak values, except the mean in bin 0 and the Nyquist bin.
+    """
+    spectrum = _coherent_dft(time, signal, freq, periods)
+    amplitude = 2 * np.abs(spectrum)
+    amplitude[0] /= 2
+    amplitude[-1] /= 2
+    frequency = np.arange(len(spectrum)) * (freq / int(periods))
+    return frequency, amplitude
+
+
+def harmonic_levels(time, signal, freq, periods, orders=range(1, 10)):
+    """Return {order: level in dBc} of the harmonics of a tone, coherent like tone()."""
+    frequency, amplitude = tone_spectrum(time, signal, freq, periods)
+    periods = int(periods)
+    fundamental = amplitude[periods]
+    if not fundamental > 1e-9 * np.max(amplitude):
+        raise MeasureError(f"no tone at {freq:.6g} Hz in the record")
+
+    levels = {}
+    for order in orders:
+        index = order * periods
+        if order < 1 or index >= len(amplitude) - 1:
+            raise MeasureError(
+                f"harmonic {order} of {freq:.6g} Hz is outside the spectrum, which ends at {frequency[-1]:.6g} Hz")
+        ratio = amplitude[index] / fundamental
+        levels[order] = 20 * math.log10(ratio) if ratio > 0 else -math.inf
+    return levels
 
 
 def gain_db(amplitude_out, amplitude_in):

@@ -21,5 +21,11 @@ noise v(sense) isensor dec 20 1k 10meg
 setplot noise2
 let out_na = onoise_total * 1e9
 echo "out_na = $&out_na"
+
+* write the output density, 1 A per V through hsense
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum
 .endc
 .end

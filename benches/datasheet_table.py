@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+# Datasheet row table
+
+import argparse
+import csv
+import datetime
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+HEADER = ["row", "where", "value", "unit", "netlist"]
+CORNER_WORD = re.compile(r"^(\w+)(?:$|[ ,])")
+UNITS = {"temp": "C", "vdd": "V"}
+
+
+class TableError(Exception):
+    pass
+
+
+def say(message):
+    print(f"datasheet_table: {message}", file=sys.stderr)
+
+
+# Inputs
+
+def read_config(path, parents=()):
+    """Return (corners, typical corner, specs, whether a cell has a layout) of a configuration.
+
+    The rows of included files come first, in the order of the includes.
+    """
+    if path in parents:
+        raise TableError(f"{path} includes itself")
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except FileNotFoundError:
+        raise TableError(f"{path}: file not found") from None
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: cannot read ({error})") from None
+    say(f"read {path}")
+
+    corners, typical, specs, layouts = [], [], [], False
+    include = config.get("include", [])
+    for name in [include] if isinstance(include, str) else include:
+        more = read_config(name, (*parents, path))
+        corners += more[0]
+        typical += [more[1]] if more[1] else []
+        specs += more[2]
+        layouts = layouts or more[3]
+    corners += [corner["name"] for corner in config.get("corner", [])]
+    typical += [corner["name"] for corner in config.get("corner", []) if corner.get("process") == "tt"]
+    specs += config.get("spec", [])
+    layouts = layouts or any("layout" in cell for cell in config.get("cell", []))
+    if parents:
+        return corners, typical[0] if typical else None, specs, layouts
+
+    # judge the whole configuration once
+    if not corners:
+        raise TableError(f"{path} and its includes name no corner")
+    if len(typical) != 1:
+        raise TableError(f"{path} and its includes name {len(typical)} corners of process tt, expected 1")
+    if not specs:
+        raise TableError(f"{path} and its includes hold no row")
+    for spec in specs:
+        if "name" not in spec or "." not in spec.get("figure", ""):
+            raise TableError(f"row {spec.get('name', '?')} has no name or no figure BENCH.NAME")
+        if "min" not in spec and "max" not in spec:
+            raise TableError(f"row {spec['name']} has neither min nor max")
+    return corners, typical[0], specs, layouts
+
+
+def read_values(path, corners):
+    """Return {row: [(corner, where, value, unit)]} from a values.csv of signoff."""
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except FileNotFoundError:
+        raise TableError(f"{path}: file not found, run signoff run first") from None
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise TableError(f"{path}: cannot read ({error})") from None
+    if not lines or lines[0] != HEADER:
+        raise TableError(f"{path}: header is not {','.join(HEADER)}")
+
+    values = {}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(HEADER):
+            raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(HEADER)}")
+        row, where, text, unit, _ = fields
+        match = CORNER_WORD.match(where)
+        if not match or match.group(1) not in corners:
+            raise TableError(f"{path}:{number}: {where!r} does not begin with a corner")
+        try:
+            value = float(text)
+        except ValueError:
+            raise TableError(f"{path}:{number}: value {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise TableError(f"{path}:{number}: value {text!r} is not finite")
+        values.setdefault(row, []).append((match.group(1), where, value, unit))
+    say(f"read {path}, {len(lines) - 1} values of {len(values)} rows")
+    return values
+
+
+# Worst values
+
+def margin(value, low=None, high=None):
+    """Distance of a value inside its limits, negative outside."""
+    distances = [value - low] if low is not None else []
+    distances += [high - value] if high is not None else []
+    if not distances:
+        raise TableError("a row needs a min or a max")
+    return min(distances)
+
+
+def worst_per_corner(entries, low=None, high=None):
+    """Return {corner: (value, where)} of the value nearest to or beyond a limit at each corner.
+
+    entries holds (corner, where, value) tuples. The first of equal values is kept.
+    """
+    worst = {}
+    for corner, where, value in entries:
+        if corner not in worst or margin(value, low, high) < margin(worst[corner][0], low, high):
+            worst[corner] = (value, where)
+    return worst
+
+
+def expected_count(spec):
+    """Values that signoff gives a row at each of its corners."""
+    if "samples" in spec:
+        return 1 if "statistic" in spec else spec["samples"]
+    count = 1
+    for value in spec.get("at", {}).values():
+        count *= len(value) if isinstance(value, list) else 1
+    return count
+
+
+def row_corners(spec, corners, typical):
+    """Corners at which a row is required, the typical one alone for mismatch rows."""
+    if "corners" in spec:
+        return list(spec["corners"])
+    if "samples" in spec:
+        return [typical]
+    return list(corners)
+
+
+# Table
+
+def number(value):
+    text = f"{value:.4g}"
+    return "0" if text == "-0" else text
+
+
+def condition(where, corner):
+    """The part of a 'where' that follows the corner, in words."""
+    words = where[len(corner):].lstrip(" ,").split()
+    if not all("=" in word for word in words):
+        return " ".join(words)
+
+    # write temp=125 vdd=2.97 as 125 C, 2.97 V
+    parts = []
+    for word in words:
+        key, _, value = word.partition("=")
+        parts.append(f"{number(float(value))} {UNITS[key]}" if key in UNITS else word)
+    return ", ".join(parts)
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"+/-{number(high)}" if low == -high else f"{number(low)} to {number(high)}"
+    return f"at least {number(low)}" if low is not None else f"at most {number(high)}"
+
+
+def table_rows(corners, typical, specs, values, layouts):
+    rows = []
+    for spec in specs:
+        name = spec["name"]
+        bench = spec["figure"].split(".")[0]
+        entries = [(corner, where, value) for corner, where, value, _ in values.get(name, [])]
+        units = {unit for *_, unit in values.get(name, []) if unit}
+        unit = spec.get("unit", units.pop() if len(units) == 1 else "")
+        required = row_corners(spec, corners, typical)
+
+        # check that every run of the row gave its value
+        for corner in corners:
+            count = sum(entry[0] == corner for entry in entries)
+            if count and corner not in required:
+                raise TableError(f"row {name} has values at {corner}, where it is not required")
+            if count and count != expected_count(spec):
+                raise TableError(f"row {name} has {count} values at {corner}, expected {expected_count(spec)}")
+
+        worst = worst_per_corner(entries, spec.get("min"), spec.get("max"))
+        cells = []
+        for corner in corners:
+            if corner in worst:
+                value, where = worst[corner]
+                detail = condition(where, corner)
+                cells.append(f"{number(value)} ({detail})" if detail else number(value))
+            else:
+                cells.append("not measured" if corner in required else "not required")
+        source = "model" if bench == "model" else "extracted core" if layouts else "schematic"
+        label = f"{name} (stretch)" if spec.get("stretch") else name
+        rows.append([label, limit_text(spec), *cells, unit, bench, source])
+    return rows
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
+    return lines
+
+
+def run_note(report_path, values_path):
+    """Verdict and time of the run that wrote values.csv."""
+    try:
+        with open(report_path) as handle:
+            verdict = json.load(handle)["verdict"]
+    except (OSError, ValueError, KeyError) as error:
+        raise TableError(f"{report_path}: cannot read the verdict ({error})") from None
+    written = datetime.datetime.fromtimestamp(os.path.getmtime(values_path), datetime.timezone.utc)
+    return f"SIGNOFF {verdict}, values written {written:%Y-%m-%d %H:%M} UTC"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the datasheet row table from a signoff run.")
+    parser.add_argument("--config", default="signoff/prism_biquad.toml", help="signoff configuration")
+    parser.add_argument("--values", default="build/signoff/prism_biquad/spec/values.csv",
+                        help="values.csv of 'signoff run' on the configuration")
+    parser.add_argument("--out", default="doc/datasheet_rows.rst", help="reStructuredText file to write")
+    args = parser.parse_args()
+
+    try:
+        corners, typical, specs, layouts = read_config(args.config)
+        values = read_values(args.values, corners)
+        unknown = sorted(set(values) - {spec["name"] for spec in specs})
+        if unknown:
+            raise TableError(f"{args.values} holds rows that {args.config} lacks: {', '.join(unknown)}")
+        rows = table_rows(corners, typical, specs, values, layouts)
+        report = os.path.join(os.path.dirname(os.path.dirname(args.values)), "report.json")
+        note = run_note(report, args.values)
+    except TableError as error:
+        print(f"datasheet_table: error: {error}", file=sys.stderr)
+        return 1
+
+    # write the table under its generated-file comment
+    lines = [
+        f".. Generated by benches/datasheet_table.py from {args.values}, the run",
+        f"   'signoff run {args.config}' ({note}).",
+        "   Do not edit this file by hand, run 'make datasheet' instead.",
+        "",
+        *list_table(["Row", "Limit", *corners, "Unit", "Bench", "Source"], rows),
+        "",
+    ]
+    with open(args.out, "w") as handle:
+        handle.write("\n".join(lines))
+    say(f"wrote {args.out}, {len(rows)} rows")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,321 @@
+# Datasheet script tests
+
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(BENCHES))
+
+import datasheet_table  # noqa: E402
+import measure  # noqa: E402
+from datasheet_table import TableError  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+TONE_HZ = 100e3
+
+
+def run_script(script, *arguments):
+    result = subprocess.run([sys.executable, str(BENCHES / script), *arguments],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(f"{script}: exit {result.returncode}\n{result.stderr.strip()}")
+    return result
+
+
+def jittered_grid(stop, mean_step, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = mean_step * rng.uniform(0.4, 1.6, size=int(1.2 * stop / mean_step) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def harmonic_record(seed=1):
+    """2 uA tone on 10 uA with a -40 dBc 2nd, a -60 dBc 3rd and 0.2 uA at 150 kHz.
+
+    The first 4 periods carry a decaying offset that a window reaching into
+    them would see as low-frequency content.
+    """
+    time = jittered_grid(14 / TONE_HZ, 1 / (80 * TONE_HZ), seed=seed)
+    phase = 2 * math.pi * TONE_HZ * time
+    current = (10e-6 + 2e-6 * np.sin(phase + 0.3)
+               + 2e-8 * np.sin(2 * phase - 0.7)
+               + 2e-9 * np.cos(3 * phase + 1.2)
+               + 2e-7 * np.sin(1.5 * phase))
+    early = time < 4 / TONE_HZ
+    current[early] += 3e-6 * np.exp(-time[early] * TONE_HZ)
+    return time, current
+
+
+# Harmonic spectrum
+
+def test_harmonic_levels_in_dbc():
+    time, current = harmonic_record()
+    levels = measure.harmonic_levels(time, current, TONE_HZ, 10, orders=range(1, 5))
+    print(levels)
+    assert list(levels) == [1, 2, 3, 4]
+    assert levels[1] == pytest.approx(0.0, abs=1e-12)
+    assert levels[2] == pytest.approx(-40.0, abs=0.1)
+    assert levels[3] == pytest.approx(-60.0, abs=0.3)
+    assert levels[4] < -90
+
+
+def test_tone_spectrum_amplitudes_and_bins():
+    time, current = harmonic_record()
+    frequency, amplitude = measure.tone_spectrum(time, current, TONE_HZ, 10)
+    assert frequency[1] == pytest.approx(TONE_HZ / 10)
+    assert frequency[10] == pytest.approx(TONE_HZ)
+    assert amplitude[0] == pytest.approx(10e-6, rel=1e-5)
+    assert amplitude[10] == pytest.approx(2e-6, rel=1e-4)
+    assert amplitude[15] == pytest.approx(2e-7, rel=1e-3)
+    assert amplitude[20] == pytest.approx(2e-8, rel=1e-2)
+
+
+def test_tone_spectrum_agrees_with_tone():
+    time, current = harmonic_record(seed=4)
+    frequency, amplitude = measure.tone_spectrum(time, current, TONE_HZ, 10)
+    dc, fundamental, thd_db = measure.tone(time, current, TONE_HZ, 10)
+    levels = measure.harmonic_levels(time, current, TONE_HZ, 10, orders=range(2, 10))
+    assert amplitude[10] == pytest.approx(fundamental, rel=1e-12)
+    assert amplitude[0] == pytest.approx(dc, rel=1e-12)
+    power = sum(10 ** (level / 10) for level in levels.values())
+    assert 10 * math.log10(power) == pytest.approx(thd_db, abs=1e-9)
+
+
+def test_harmonic_levels_reject():
+    time, current = harmonic_record()
+    with pytest.raises(MeasureError):
+        measure.harmonic_levels(time, current, TONE_HZ, 15)
+    with pytest.raises(MeasureError):
+        measure.harmonic_levels(time, current, TONE_HZ, 10, orders=[2, 64])
+    with pytest.raises(MeasureError):
+        measure.harmonic_levels(time, current, TONE_HZ, 10, orders=[0, 2])
+    with pytest.raises(MeasureError):
+        measure.harmonic_levels(time, np.full_like(time, 10e-6), TONE_HZ, 10)
+    with pytest.raises(MeasureError):
+        measure.tone_spectrum(time, current, -TONE_HZ, 10)
+
+
+# Worst value per corner
+
+@pytest.mark.parametrize("low, high, values, known", [
+    (None, 1.0, [0.39, 0.28], 0.39),
+    (0.15, None, [0.73, 0.58], 0.58),
+    (-0.8, 0.8, [-0.57, 0.31], -0.57),
+    (-0.8, 0.8, [0.57, -0.31], 0.57),
+    (95.0, 105.0, [104.0, 97.0], 104.0),
+    (None, 6.0, [7.27, 5.99], 7.27),
+    (-15.0, 15.0, [-16.0, 14.9], -16.0),
+])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_is_nearest_to_or_beyond_a_limit(low, high, values, known, reverse):
+    entries = [("tt", f"tt sample {index}", value) for index, value in enumerate(values, 1)]
+    if reverse:
+        entries.reverse()
+    worst = datasheet_table.worst_per_corner(entries, low, high)
+    assert list(worst) == ["tt"]
+    assert worst["tt"][0] == known
+    assert worst["tt"][1] == f"tt sample {values.index(known) + 1}"
+
+
+def test_worst_is_kept_apart_per_corner():
+    entries = [
+        ("tt", "tt temp=125 vdd=2.97", -12.0),
+        ("fast_hot", "fast_hot temp=-40 vdd=3.63", 13.25),
+        ("tt", "tt temp=-40 vdd=3.63", 9.7),
+        ("fast_hot", "fast_hot temp=125 vdd=2.97", -12.1),
+    ]
+    worst = datasheet_table.worst_per_corner(entries, -15.0, 15.0)
+    assert worst == {"tt": (-12.0, "tt temp=125 vdd=2.97"), "fast_hot": (13.25, "fast_hot temp=-40 vdd=3.63")}
+
+
+def test_margin_needs_a_limit():
+    with pytest.raises(TableError):
+        datasheet_table.margin(1.0)
+
+
+def test_condition_in_words():
+    assert datasheet_table.condition("slow_cold temp=125.0 vdd=2.97", "slow_cold") == "125 C, 2.97 V"
+    assert datasheet_table.condition("tt sample 25", "tt") == "sample 25"
+    assert datasheet_table.condition("tt, sigma of 30 samples", "tt") == "sigma of 30 samples"
+    assert datasheet_table.condition("fast_hot", "fast_hot") == ""
+
+
+# Row table
+
+def table_cells(text):
+    """Rows of the list-table in a generated file, as lists of cells."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif line.startswith("     -"):
+            rows[-1].append(line[len("     -"):].strip())
+    return rows
+
+
+def test_table_from_cases(tmp_path):
+    out = tmp_path / "rows.rst"
+    result = run_script("datasheet_table.py", "--config", "tests/cases/datasheet_config.toml",
+                        "--values", "tests/cases/datasheet_run/spec/values.csv", "--out", str(out))
+    assert result.returncode == 0
+    text = out.read_text()
+    assert text.startswith(".. Generated by benches/datasheet_table.py from tests/cases/datasheet_run/spec/values.csv")
+    assert "signoff run tests/cases/datasheet_config.toml" in text
+    assert "SIGNOFF OPEN" in text
+    assert "Do not edit this file by hand" in text
+
+    rows = {row[0]: row[1:] for row in table_cells(text)}
+    assert rows["Row"] == ["Limit", "tt", "slow_cold", "fast_hot", "Unit", "Bench", "Source"]
+    assert rows["f0_drift"] == ["+/-15", "-12 (125 C, 2.97 V)", "-12.5 (125 C, 2.97 V)",
+                                "13.25 (-40 C, 3.63 V)", "%", "drift", "extracted core"]
+    assert rows["dc_gain_mismatch"][1:4] == ["-0.47 (sample 2)", "not required", "not required"]
+    assert rows["offset_sigma"][1] == "232.1 (sigma of 3 samples)"
+    assert rows["peaking"][:4] == ["at most 1", "0.31", "0.28", "0.39"]
+    assert rows["startup"][:4] == ["95 to 105", "100", "96.5", "104"]
+    assert rows["model_f0"] == ["+/-3", "not measured", "not measured", "not measured", "%", "model", "model"]
+    assert rows["noise (stretch)"][:4] == ["at most 12", "12.8", "not required", "not required"]
+    assert rows["trim_span_up"] == ["at least 1.3", "1.354 (27 C, 3.3 V)", "1.343 (27 C, 3.3 V)",
+                                    "1.359 (27 C, 3.3 V)", "", "trim", "extracted core"]
+    assert list(rows)[1:] == ["f0_drift", "dc_gain_mismatch", "offset_sigma", "peaking", "startup",
+                              "model_f0", "noise (stretch)", "trim_span_up"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("datasheet_values_garbled.csv", "is not a number"),
+    ("datasheet_values_short.csv", "3 values at slow_cold, expected 4"),
+    ("datasheet_values_unknown_corner.csv", "does not begin with a corner"),
+    ("datasheet_values_wrong_header.csv", "header"),
+    ("datasheet_values_missing.csv", "file not found"),
+])
+def test_table_rejects_bad_values(tmp_path, case, message):
+    out = tmp_path / "rows.rst"
+    result = run_script("datasheet_table.py", "--config", "tests/cases/datasheet_config.toml",
+                        "--values", f"tests/cases/{case}", "--out", str(out))
+    assert result.returncode != 0
+    assert "error" in result.stderr and message in result.stderr
+    assert not out.exists()
+
+
+def test_table_needs_the_run_report(tmp_path):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_run" / "spec" / "values.csv", spec)
+    result = run_script("datasheet_table.py", "--config", "tests/cases/datasheet_config.toml",
+                        "--values", str(spec / "values.csv"), "--out", str(tmp_path / "rows.rst"))
+    assert result.returncode != 0
+    assert "report.json" in result.stderr
+
+
+def test_config_with_a_missing_include(tmp_path, monkeypatch):
+    config = tmp_path / "config.toml"
+    config.write_text('include = "tests/cases/no_such_limits.toml"\n')
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(TableError, match="file not found"):
+        datasheet_table.read_config(str(config))
+
+
+# Plot script
+
+def write_wrdata(path, names, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += ["".join(f"{value:15.8e} " for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_ac(path, f0):
+    frequency = np.logspace(2, 8, 301)
+    s = 1j * frequency / f0
+    gain = 0.96 / (s * s + s * math.sqrt(2) + 1)
+    write_wrdata(path, ["frequency", "iload", "iload"], [frequency, gain.real, gain.imag])
+
+
+def synthetic_runs(root):
+    """Run folders of every bench that the plots read, with known figures."""
+    sim = root / "prism_biquad.sim"
+    for corner, scale in [("tt", 1.0), ("slow_cold", 0.87), ("fast_hot", 1.16)]:
+        write_ac(pathlib.Path(f"{sim}.ac/spec/ac/{corner}/ac.dat"), 1.0e6 * scale)
+        for code in range(16):
+            write_ac(pathlib.Path(f"{sim}.trim/spec/trim/{corner}_temp_27_vdd_3.3/trim_{code}.dat"),
+                     1.35e6 * scale * (1 - 0.033 * code))
+
+        # step with a first-order settling
+        time = np.linspace(0, 30e-6, 3001)
+        current = 10e-6 + 1e-6 * np.where(time > 20e-6, 1 - np.exp(-(time - 20e-6) / 0.3e-6), 0)
+        write_wrdata(pathlib.Path(f"{sim}.step/spec/step/{corner}/step.dat"), ["time", "iload"], [time, current])
+        log = pathlib.Path(f"{sim}.drift/spec/drift/{corner}_temp_27.0_vdd_3.3/command.log")
+        log.parent.mkdir(parents=True)
+        log.write_text("code = 7\nf0_drift_pct = 0\nf0_khz = 1007.3\n")
+
+    values = ["row,where,value,unit,netlist"]
+    for corner in ["tt", "slow_cold", "fast_hot"]:
+        for temp in [-40, 0, 27, 85, 125]:
+            values.append(f"f0_drift,{corner} temp={temp:.1f} vdd=3.3,{-0.12 * (temp - 27):.4g},%,schematic")
+    pathlib.Path(f"{sim}.drift/spec/values.csv").write_text("\n".join(values) + "\n")
+
+    time = jittered_grid(130e-6, 1e-8)
+    current = 10e-6 + 4.8e-6 * np.sin(2 * math.pi * TONE_HZ * time) + 3e-8 * np.sin(4 * math.pi * TONE_HZ * time)
+    write_wrdata(pathlib.Path(f"{sim}.tran/spec/tran/tt/tran.dat"), ["time", "iload"], [time, current])
+
+    # flat 1 pA/sqrt(Hz) from 1 kHz to 10 MHz gives 3.162 nA
+    frequency = np.logspace(3, 7, 81)
+    write_wrdata(pathlib.Path(f"{sim}.noise/spec/noise/tt/noise.dat"), ["frequency", "onoise_spectrum"],
+                 [frequency, np.full_like(frequency, 1e-12)])
+    pathlib.Path(f"{sim}.noise/spec/noise/tt/run.log").write_text("out_na = 3.16212\n")
+
+
+PLOTS = ["ac_corners.png", "trim_f0.png", "drift_temperature.png", "tone_spectrum.png",
+         "step_corners.png", "noise_density.png"]
+
+
+def test_plots_from_synthetic_runs(tmp_path):
+    synthetic_runs(tmp_path / "runs")
+    out = tmp_path / "plots"
+    result = run_script("datasheet_plots.py", "--runs", str(tmp_path / "runs"), "--out", str(out))
+    assert result.returncode == 0
+    assert sorted(path.name for path in out.iterdir()) == sorted(PLOTS)
+    assert "ac tt: f0 1000.0 kHz" in result.stderr
+    assert "H2 -44.1 dBc" in result.stderr
+    assert "settles in 1.38 us" in result.stderr
+    assert "3.16 nA from the density" in result.stderr
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("prism_biquad.sim.step", "no run folder of bench step"),
+    ("prism_biquad.sim.ac/spec/ac/fast_hot/ac.dat", "file not found"),
+    ("prism_biquad.sim.trim/spec/trim/tt_temp_27_vdd_3.3/trim_9.dat", "trim_9.dat"),
+    ("prism_biquad.sim.noise/spec/noise/tt/run.log", "run.log"),
+])
+def test_plots_fail_on_a_missing_file(tmp_path, damage, message):
+    synthetic_runs(tmp_path / "runs")
+    target = tmp_path / "runs" / damage
+    if target.is_dir():
+        shutil.rmtree(target)
+    else:
+        target.unlink()
+    result = run_script("datasheet_plots.py", "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "plots"))
+    assert result.returncode != 0
+    assert "error" in result.stderr and message in result.stderr
+
+
+@pytest.mark.parametrize("damage", ["garbled_ac", "drift_value", "noise_total"])
+def test_plots_fail_on_a_garbled_file(tmp_path, damage):
+    runs = tmp_path / "runs"
+    synthetic_runs(runs)
+    if damage == "garbled_ac":
+        shutil.copy(CASES / "ac_garbled.dat", runs / "prism_biquad.sim.ac/spec/ac/slow_cold/ac.dat")
+    elif damage == "drift_value":
+        values = runs / "prism_biquad.sim.drift/spec/values.csv"
+        values.write_text(values.read_text().replace("slow_cold temp=85.0 vdd=3.3,-6.96", "slow_cold temp=85.0 vdd=3.3,x"))
+    else:
+        (runs / "prism_biquad.sim.noise/spec/noise/tt/run.log").write_text("out_na = 6.3\n")
+    result = run_script("datasheet_plots.py", "--runs", str(runs), "--out", str(tmp_path / "plots"))
+    assert result.returncode != 0
+    assert "error" in result.stderr
