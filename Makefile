@@ -7,7 +7,7 @@ BENCHES := ac dc tran step startup trim drift noise
 SIM := build/signoff/prism_biquad.sim
 PYTHON_EXE ?= python3
 
-.PHONY: main test pytest layout layout-plot signoff crossings $(BENCHES)
+.PHONY: main test pytest layout layout-plot model budget signoff crossings datasheet system $(BENCHES)
 
 # whole filter at tt, figures and plots
 main: layout
@@ -15,8 +15,8 @@ main: layout
 	signoff sim $(CONFIG) tran --corner tt
 	python3 benches/plot_main.py --ac $(SIM).ac/spec/ac/tt/ac.dat --tran $(SIM).tran/spec/tran/tt/tran.dat --out doc/plots
 
-# unit tests, the drawn core, then every configuration
-test: pytest layout signoff
+# unit tests, the drawn core and the model, then every configuration
+test: pytest layout model signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -24,6 +24,13 @@ pytest:
 # drawn core, build/gds/biquad.gds
 layout:
 	$(PYTHON_EXE) layout/biquad.py
+
+# Verilog-A model, build/model/prism_biquad.osdi
+model: build/model/prism_biquad.osdi
+
+build/model/prism_biquad.osdi: model/prism_biquad.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/biquad.gds doc/plots/layout.png
@@ -36,9 +43,38 @@ signoff:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# f0 and Q error budget from the model at the three corners, outside CI
+budget: layout model
+	signoff sim $(CONFIG) model
+	python3 benches/budget.py --runs $(SIM).model/spec/model --out doc/budget.rst
+
 # shortest benches at the crossings of the corners, outside CI
 crossings: layout
 	python3 benches/crossings.py
+
+# long records on the Verilog-A model fitted at tt, outside CI
+MODEL_RUN := $(SIM).model/spec/model/tt
+system: layout model
+	signoff sim $(CONFIG) model
+	python3 benches/system.py --params $(MODEL_RUN)/model_params.json --header $(MODEL_RUN)/header.spice
+
+# datasheet plots, row table and error budget, outside CI
+# signoff sim exits 1 on any missed row, trim_step among them, so its exit status is not used here.
+# The plot script fails on a missing or garbled run instead. The row table reads the values of the
+# last 'signoff run', which make test starts.
+DATASHEET_JOBS ?= 4
+DATASHEET_VALUES ?= build/signoff/prism_biquad/spec/values.csv
+DRIFT_TEMPS := -40,0,27,85,125
+
+datasheet: layout-plot budget
+	-signoff sim $(CONFIG) ac --samples 0 -j $(DATASHEET_JOBS)
+	-signoff sim $(CONFIG) trim -j $(DATASHEET_JOBS)
+	-signoff sim $(CONFIG) drift --corner tt,slow_cold,fast_hot --at temp=$(DRIFT_TEMPS) --at vdd=3.3 -j $(DATASHEET_JOBS)
+	-signoff sim $(CONFIG) tran --corner tt -j $(DATASHEET_JOBS)
+	-signoff sim $(CONFIG) step -j $(DATASHEET_JOBS)
+	-signoff sim $(CONFIG) noise --corner tt -j $(DATASHEET_JOBS)
+	python3 benches/datasheet_plots.py --temps=$(DRIFT_TEMPS) --out doc/plots
+	python3 benches/datasheet_table.py --values $(DATASHEET_VALUES) --out doc/datasheet_rows.rst
 
 # one bench at one corner, e.g. make step CORNER=slow_cold
 $(BENCHES): layout

@@ -19,7 +19,7 @@ Plan review
      - Mirror-node poles near 10 f0 at tt (4 to 6 ns a gate at A, B, C) make the loop peak up to 1.15 dB at slow_cold and move the -3 dB frequency 10 % from 1/sqrt(t1 t2).
      - blocks model_f0, risks peaking
      - Loop designed loaded. C1 and C2 set from an ac run of the whole filter. f0 is the -3 dB frequency in every bench.
-     - ac bench at every corner (full run, default code): f0 1010 kHz and peaking 0.29 dB at tt, 884 kHz and 0.29 dB at slow_cold, 1160 kHz and 0.33 dB at fast_hot. Mismatch peaking at most 0.32 dB. step at most 1.34 us. The model bench is not built yet.
+     - ac bench at every corner (full run, default code): f0 1010 kHz and peaking 0.29 dB at tt, 884 kHz and 0.29 dB at slow_cold, 1160 kHz and 0.33 dB at fast_hot. Mismatch peaking at most 0.32 dB. step at most 1.34 us. The model, which carries the lags at A, B and C from the block runs, meets model_f0 at +0.63 %, +0.55 % and +0.75 % (full run, core extracted).
    * - 2
      - At ff, res low, 125 C the N_C sink on ``iout`` leaves saturation, and at 2.97 V node A sits at N_A's Vdsat.
      - misses dc_gain and function_corners
@@ -29,12 +29,12 @@ Plan review
      - Both copies of the cancellation loop sit at larger Vds than their diodes, so e is negative, and int_lossless alone has no defined bias.
      - blocks model_f0, margin risk on dc_gain
      - e expected at 0 to -2 %, gain centred with that sign. The int_lossless bench is to hold I(X2) with a DC servo.
-     - Operating point at tt (hand run of the whole filter): the loss-cancelling copy carries 0.86 % more than the B diode, so e is about -0.9 %. Row dc_gain, -0.57 dB worst (full run). The int_lossless bench with its servo is not built yet.
+     - Operating point at tt (hand run of the whole filter): the loss-cancelling copy carries 0.86 % more than the B diode in DC. The core bench, which replaces the servo by a proportional hold (entry 19), measures the small-signal e at +0.53 to +0.81 % at the three corners and +0.12 to +0.94 % over 30 mismatch samples (rows loss_residue and loss_residue_mismatch, full run, core extracted), so the plan's sign was wrong (design note "Residual loss of the lossless integrator is positive"). Row dc_gain, -0.57 dB worst (full run).
    * - 4
      - With the start-up branch missing, the filter still passes about 9.8 uA, so an output-current row cannot see a dead bias.
      - the row proved nothing
      - The startup row reads the reference against a kicked second ramp. The other decks stop with an error when the reference node reads under 5 mV.
-     - startup bench, 100 % at every corner (full run). The bias block alone without its start-up branch read 1.7 to 4.1 nV on the first ramp (hand run of the bias block bench). The planted fault that defeats the start-up branch is not built yet.
+     - startup bench, 100 % at every corner (full run). The bias block alone without its start-up branch read 1.7 to 4.1 nV on the first ramp (hand run of the bias block bench). The planted fault that wires the injector's drain to ref is caught by the startup row at every corner (faults check, full run).
    * - 5
      - The trim span was sized in R, and f0 moves less than 1/R, so the fast corner could not be trimmed to 1 MHz.
      - margin risk on f0_trimmed
@@ -67,7 +67,7 @@ Second reading of the plan
      - Gain, THD, peaking, headroom and settling were run at the default code only, while a slow part is used near code 0 and a fast part near code 15. The tightest headroom moves to slow process, 125 C, 2.97 V at the picked code.
      - a trimmed part could fail with every row met
      - The drift command picks the code at 27 C and 3.3 V for each corner, then runs the ac sweep, the operating point, the tone and the step at that code at the corner's supply and temperature ends.
-     - Rows trimmed_dc_gain (-0.62 dB), trimmed_peaking (0.60 dB), trimmed_gain (-0.61 dB), trimmed_thd (-42.9 dB), trimmed_stability (1.43 us) and trimmed_headroom (0.60 V at slow_cold, 125 C, 2.97 V), full run. The model bench is not built yet and must use the picked code too.
+     - Rows trimmed_dc_gain (-0.62 dB), trimmed_peaking (0.60 dB), trimmed_gain (-0.61 dB), trimmed_thd (-42.9 dB), trimmed_stability (1.43 us) and trimmed_headroom (0.60 V at slow_cold, 125 C, 2.97 V), full run. The model bench uses the picked code too (full run).
    * - 9
      - No figure held the trim span or the largest step between codes, so a ladder short of its span or with a wide step passed every row.
      - a mistrimmed part could pass
@@ -96,7 +96,7 @@ The change makes the output adder 1:2 (diode at 5 uA, P_C at 20 uA, C2 doubled),
    * - 11
      - The adder copies have a ratio of 2, so noise injected at node C (P_C, the adder diode, the int_lossless output copy) reaches ``iout`` with k_o squared in power, about 1.5 nA rms more than a 1:1 adder by the reviewer's hand estimate.
      - margin risk on the noise stretch row
-     - Kept. The 1:2 adder gives the span margin at slow_cold (1.339 against 1.307 with a 1:1 adder and a conductance ladder) and halves the tone swing in X2. The noise cost is to be carried in the datasheet's budget, which is not written yet.
+     - Kept. The 1:2 adder gives the span margin at slow_cold (1.339 against 1.307 with a 1:1 adder and a conductance ladder) and halves the tone swing in X2. The noise cost is not split further. The datasheet gives the noise density and its total.
      - noise bench, 13.0 nA at tt against the 12 nA stretch limit (full run), listed as open.
    * - 12
      - The dead-bias guard at 0.05 V sat about 10 mV above the live code-15 reference at -40 C, so one low code could abort the whole drift bench at a corner.
@@ -154,12 +154,12 @@ The landed first circuit was read as at a design review and its benches were run
      - int_lossless alone has a right-half-plane pole when e < 0, so no integrating servo can hold it, and the extracted core's inner nets can be probed but not driven.
      - blocks model_f0
      - The core is to be characterised at its ports with a proportional current feedback of known gain.
-     - Not built yet. The model bench stands in the pending list.
+     - The model bench holds the core with a gain of 0.2 and fits t1, t2, e and the lag at B from its response with the feedback removed (pytest of the fit on known responses). Rows model_f0 (+0.75 % worst) and model_core_fit (1.53 % worst), full run, core extracted.
    * - 20
      - With t1 = C1/gm1 and t2 = C2/gm2 no parameter group of the model carries R or C alone, and the fixed sensor share of X2 falls in no group.
      - blocks the error budget
      - The model is to take C1, C2, gm1 and gm2 apart, C from the MIM units at the corner, with a bias-share term and a printed residue.
-     - Not built yet. The model and the datasheet stand in the pending list.
+     - The budget in the datasheet's section "Error budget" (``make budget``): untrimmed slow_cold f0 splits into R -9.1, C -11.7, mirror +0.8, bias share +5.7 and loss 0.0 (100 ln ratio, in %) with a residue of +0.3.
    * - 21
      - Rows of one-gate fingers end on a drain, so an end dummy is not shorted and netgen reports extra devices. ABCCBA cannot be drawn with one-gate fingers.
      - blocks the core's LVS
@@ -169,7 +169,7 @@ The landed first circuit was read as at a design review and its benches were run
      - A linear model shows no distortion, so the linearity records sent to the model would be false.
      - a false record
      - Each state diode is to follow its square law in the model, with the model's THD printed beside the tran bench's.
-     - Not built yet. The model stands in the pending list.
+     - The model bench prints the model's THD of the 5 uA, 100 kHz tone beside the transistor filter's at every corner: -44.3 against -43.9 dB at tt, -45.0 against -44.5 dB at slow_cold, -43.4 against -43.0 dB at fast_hot (full run, core extracted).
 
 Review of the drawn core and the resizing
 -----------------------------------------
@@ -195,3 +195,48 @@ The drawn core, the MIM units, the resizing for the offset sigma and the benches
      - a weak check on the crossings record
      - ``make crossings`` runs its bias, ac, dc and trim benches with the core extracted. Only the systematic offset and its terms stay on the schematic, because the term deck probes core devices and a DC current does not see wire capacitance.
      - ``make crossings``, page "Crossings of the corners": peaking at most 0.62 dB (ss_low_cold), core extracted.
+
+Review of the model and its bench
+---------------------------------
+
+The Verilog-A model, the model bench, its fits and the error budget were read by one fresh reviewer, by reading and with Python on the runs' data files. No finding blocks a row. Figures marked "hand run" come from ``signoff sim signoff/prism_biquad.toml model`` or ``core``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 22 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Node C carries a pole-zero pair from the coupling of the P_C drains into the adder bench's bias line (its capacitance reads 0.78 pF at 10 kHz and 0.54 pF at 1 MHz), which the one-pole fit of k_f folds into one lag. The reviewer's rebuild of the filter from the unfitted block responses (schematic run) lands within 0.3 % of the transistor f0, so the fit causes most of the model's f0 error.
+     - margin risk on model_f0
+     - Bias lines copied ideally from the in-circuit filter were tried and moved the model's f0 error at tt from +0.63 % to +1.79 % (hand runs, fit band to 2 MHz), because the filter's own bias line does couple. Each bench keeps its own bias cell. The pair stays folded into one lag, listed in the datasheet's "What is not covered".
+     - Row model_f0: +0.63 %, +0.55 % and +0.75 % (full run, core extracted).
+   * - 26
+     - The core fit depends on its band. Taking fmax from 0.3 to 3 MHz moved the model's f0 by 1.5 %, and the fit's worst error (3.3 % at a 3 MHz band edge) had no limit.
+     - margin risk on model_f0
+     - The fit ends at 2 MHz, and the project row model_core_fit holds its worst error to 3 %. With the band ending at 1, 2 or 3 MHz the model's f0 at tt reads 1009.8, 1013.7 and 1015.9 kHz against 1007.4 kHz on transistors (refits of the full run's tt data).
+     - Row model_core_fit: 1.11 %, 0.80 % and 1.53 % (full run, core extracted).
+   * - 27
+     - In the mismatch run the bench's core and the in-circuit filter are separate samples, so the proportional feedback holds I(X2) only within -5 to +8 % of the in-circuit filter's current, and the row reads a core of its own rather than the filter's.
+     - weak check
+     - None. e moves by about 0.016 % for each % of I(X2) (reviewer's regression), under 0.2 % over that range. The core bench prints the hold beside e.
+     - Row loss_residue_mismatch: +0.12 to +0.94 % (full run, core extracted).
+   * - 28
+     - The planted loss fault takes e to about 50 %, so it shows that the row catches a gross slip and not that it resolves e near 3 %. A circuit fault moves the model and the transistors together, so model_f0 cannot catch one.
+     - weak check
+     - The fault stays, because one unit of a two-unit copy is the smallest slip that the layout's unit rows allow. The fit's resolution is held by pytest on known responses (e to 1e-6). A second planted fault leaves the node-C lag out of the model and is aimed at model_f0.
+     - Faults check (full run): loss_copy_half caught by loss_residue (50.4 to 50.7 %), model_node_c_lag_missing caught by model_f0 (-6.4 to -7.0 %).
+   * - 29
+     - The drift budget split only each corner's own end, so the worst drift row (slow_cold, 125 C, 2.97 V) was never split.
+     - weak check
+     - The model bench characterises the four supply and temperature ends at each corner, and the budget splits all twelve.
+     - ``make budget``: slow_cold, 125 C, 2.97 V reads -12.25 % on the model against -12.57 % for the transistor filter in the drift bench (full run).
+   * - 30
+     - The residue was the total less the sum of percentage terms, which is mostly product arithmetic. i1 comes from a DC balance that uses the small-signal e. The loss-residue note claimed a sign at every code.
+     - cosmetic
+     - Terms are 100 ln ratios, so they add and the residue holds only the interaction. i1 is left as it is, because it sets only the square law of X1 (about 0.6 %). The note now gives the codes at which e was measured.
+     - pytest of the budget's split. ``make budget`` residues at most 0.3 %.
