@@ -116,7 +116,7 @@ POINTS_PER_PERIOD = 128
 HARMONICS = range(2, 10)
 
 
-def _coherent_dft(time, signal, freq, periods):
+def _coherent_dft(time, signal, freq, periods, points_per_period=POINTS_PER_PERIOD):
     """DFT of the last whole periods of a record, resampled coherently and scaled by the point count."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -138,8 +138,8 @@ def _coherent_dft(time, signal, freq, periods):
             f"of {freq:.6g} Hz ({periods * period:.6g} s)")
 
     # resample coherently, dropping the end point that repeats the start
-    count = periods * POINTS_PER_PERIOD
-    grid = start + np.arange(count) * (period / POINTS_PER_PERIOD)
+    count = periods * points_per_period
+    grid = start + np.arange(count) * (period / points_per_period)
     grid = np.clip(grid, time[0], time[-1])
     first = max(np.searchsorted(time, start) - 2, 0)
     uniform = _hermite(time[first:], signal[first:], grid)
@@ -165,13 +165,13 @@ def tone(time, signal, freq, periods):
     return dc, amplitude, thd_db
 
 
-def tone_spectrum(time, signal, freq, periods):
+def tone_spectrum(time, signal, freq, periods, points_per_period=POINTS_PER_PERIOD):
     """Return (frequency, amplitude) of every DFT bin over the last whole periods of a record.
 
     The bins are freq / periods apart, so harmonic k sits in bin k * periods.
     Amplitudes are peak values, except the mean in bin 0 and the Nyquist bin.
     """
-    spectrum = _coherent_dft(time, signal, freq, periods)
+    spectrum = _coherent_dft(time, signal, freq, periods, points_per_period)
     amplitude = 2 * np.abs(spectrum)
     amplitude[0] /= 2
     amplitude[-1] /= 2

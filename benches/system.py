@@ -313,24 +313,8 @@ def spectrum(time, signal, freq, periods, points_per_period=SPECTRUM_POINTS):
     if not np.all(np.diff(time) > 0):
         raise measure.MeasureError("spectrum record time is not strictly rising")
 
-    # place the window at the end of the record
-    period = 1.0 / freq
-    stop = time[-1]
-    start = stop - periods * period
-    if start < time[0] - 1e-9 * period:
-        raise measure.MeasureError(
-            f"record spans {stop - time[0]:.6g} s, shorter than {periods} periods of {freq:.6g} Hz")
-
-    # resample coherently, dropping the end point that repeats the start
-    count = periods * points_per_period
-    grid = np.clip(start + np.arange(count) * (period / points_per_period), time[0], stop)
-    first = max(np.searchsorted(time, start) - 2, 0)
-    uniform = measure._hermite(time[first:], signal[first:], grid)
-
-    # scale each bin to a peak amplitude
-    amplitude = 2 * np.abs(np.fft.rfft(uniform)) / count
-    amplitude[0] /= 2
-    amplitude[-1] /= 2
+    # resample the last whole periods coherently, as the tone measurement does
+    _, amplitude = measure.tone_spectrum(time, signal, freq, periods, points_per_period)
     fundamental = amplitude[periods]
     if not fundamental > 0:
         raise measure.MeasureError(f"no tone at {freq:.6g} Hz in the record")
