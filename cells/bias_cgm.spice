@@ -2,17 +2,26 @@
 .subckt bias_cgm vdd vss trim0 trim1 trim2 trim3 nbias pbias
 
 * beta multiplier, K = 4
-* nbias master, the same NU as the core sinks
-XM1 nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* four NU over the trim ladder at ref
-XM2A pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2B pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2C pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2D pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Every device is built of the N_A and P_B units (two gates each) that the core's
+* sources are drawn from, so each copy sees its master's geometry and model bin.
+* nbias master, one N_A unit
+XM1A nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1B nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* four N_A units over the trim ladder at ref
+XM2A pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2B pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2C pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2D pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2E pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2F pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2G pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2H pbias nbias ref vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* PU mirror, its diode is the pbias master for the core sources
-XMP1 nbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMP2 pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* PU mirror, one P_B unit each; its diode is the pbias master for the core sources
+XMP1A nbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP1B nbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2A pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2B pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * start-up
 * weak pull-up, three pMOS in series
@@ -70,30 +79,5 @@ XR19 leg0_7 tap0 vss sky130_fd_pr__res_high_po w=0.69 l=142
 XMS0 tap0 on0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMIP0 on0 trim0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN0 on0 trim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire load
-CW1 ref vss 20f
-CW2 weak1 vss 20f
-CW3 weak2 vss 20f
-CW4 start vss 20f
-CW7 tap3 vss 20f
-CW8 on3 vss 20f
-CW9 leg2_1 vss 20f
-CW10 tap2 vss 20f
-CW11 on2 vss 20f
-CW12 leg1_1 vss 20f
-CW13 leg1_2 vss 20f
-CW14 leg1_3 vss 20f
-CW15 tap1 vss 20f
-CW16 on1 vss 20f
-CW17 leg0_1 vss 20f
-CW18 leg0_2 vss 20f
-CW19 leg0_3 vss 20f
-CW20 leg0_4 vss 20f
-CW21 leg0_5 vss 20f
-CW22 leg0_6 vss 20f
-CW23 leg0_7 vss 20f
-CW24 tap0 vss 20f
-CW25 on0 vss 20f
 
 .ends bias_cgm

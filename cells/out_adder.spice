@@ -14,10 +14,14 @@ XMPF2 fb in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8.5 l=6 ad=2.465 as=2.465 pd=
 XMPO1 out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8.5 l=6 ad=2.465 as=2.465 pd=17.58 ps=17.58
 XMPO2 out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8.5 l=6 ad=2.465 as=2.465 pd=17.58 ps=17.58
 
-* P_C bias source, four pbias units at 5 uA
-XMPC1 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMPC2 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMPC3 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMPC4 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* P_C bias source, four P_B units at 5 uA
+XMPC1 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPC2 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPC3 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPC4 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPC5 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPC6 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPC7 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPC8 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .ends out_adder
