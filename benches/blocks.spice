@@ -7,8 +7,6 @@ XIN 0 iin a input_buffer
 XCORE vdd 0 a c nbias pbias biquad
 XADD vdd 0 c a iout pbias out_adder
 
-* wire load
-CWA a 0 20f
-CWC c 0 20f
-CWN nbias 0 20f
-CWP pbias 0 20f
+* wire loads
+.include wires.spice
+XWIRES a c nbias pbias 0 wires

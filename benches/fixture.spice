@@ -4,4 +4,6 @@
 
 XDUT vdd 0 iin iout trim0 trim1 trim2 trim3 prism_biquad
 
+.include wires.spice
+XWIRES xdut.a xdut.c xdut.nbias xdut.pbias 0 wires
 .include load.spice

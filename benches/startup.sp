@@ -5,10 +5,8 @@ XBIAS vdd 0 vdd vdd vdd 0 nbias pbias bias_cgm
 XIN 0 iin a input_buffer
 XCORE vdd 0 a c nbias pbias biquad
 XADD vdd 0 c a iout pbias out_adder
-CWA a 0 20f
-CWC c 0 20f
-CWN nbias 0 20f
-CWP pbias 0 20f
+.include wires.spice
+XWIRES a c nbias pbias 0 wires
 
 * two supply ramps of 100 us, default trim code 0111 strapped to the supply
 vdd vdd 0 pwl(0 0 100u {vdd} 200u {vdd} 210u 0 260u 0 360u {vdd} 460u {vdd})

@@ -4,11 +4,4 @@ XBIAS vdd vss trim0 trim1 trim2 trim3 nbias pbias bias_cgm
 XIN vss iin a input_buffer
 XCORE vdd vss a c nbias pbias biquad
 XADD vdd vss c a iout pbias out_adder
-
-* wire load
-CWA a vss 20f
-CWC c vss 20f
-CWN nbias vss 20f
-CWP pbias vss 20f
-
 .ends prism_biquad
