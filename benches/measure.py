@@ -255,19 +255,12 @@ def ac_figures(freq, gain):
 
 # Settling
 
-def settle_time(time, signal, step_time, band_fraction=0.01):
-    """Return the time after step_time at which the signal last leaves its band.
-
-    The band is band_fraction of the step size around the final value. The
-    final value is the mean of the last 5% of the record and the initial
-    value the mean of the 5% before the step.
-    """
+def _step_levels(time, signal, step_time):
+    """Initial and final levels of a step record: the mean of the 5% before the step and of the last 5%."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if len(time) < 2 or len(time) != len(signal):
         raise MeasureError("step record needs at least 2 points and equal lengths")
-    if not band_fraction > 0:
-        raise MeasureError(f"band fraction must be positive, got {band_fraction}")
     if not (time[0] < step_time < time[-1]):
         raise MeasureError(
             f"step at {step_time:.6g} s is not inside the record ({time[0]:.6g} s to {time[-1]:.6g} s)")
@@ -279,9 +272,20 @@ def settle_time(time, signal, step_time, band_fraction=0.01):
         raise MeasureError("record ends too soon after the step to average a final value")
     final = _window_mean(time, signal, final_start, time[-1])
     initial = _window_mean(time, signal, max(time[0], step_time - 0.05 * span), step_time)
-    step = final - initial
-    if abs(step) <= 1e-9 * max(abs(final), abs(initial)):
+    if abs(final - initial) <= 1e-9 * max(abs(final), abs(initial)):
         raise MeasureError(f"step size is zero (initial {initial:.6g}, final {final:.6g})")
+    return time, signal, initial, final
+
+
+def settle_time(time, signal, step_time, band_fraction=0.01):
+    """Return the time after step_time at which the signal last leaves its band.
+
+    The band is band_fraction of the step size around the final value.
+    """
+    if not band_fraction > 0:
+        raise MeasureError(f"band fraction must be positive, got {band_fraction}")
+    time, signal, initial, final = _step_levels(time, signal, step_time)
+    step = final - initial
     band = band_fraction * abs(step)
 
     # find the last sample outside the band
@@ -298,6 +302,14 @@ def settle_time(time, signal, step_time, band_fraction=0.01):
     fraction = (edge - deviation[index]) / (deviation[index + 1] - deviation[index])
     crossing = time[index] + fraction * (time[index + 1] - time[index])
     return float(crossing - step_time)
+
+
+def overshoot_pct(time, signal, step_time):
+    """Return the largest excursion past the final value after the step, in % of the step, 0 if none."""
+    time, signal, initial, final = _step_levels(time, signal, step_time)
+    step = final - initial
+    beyond = (signal[time >= step_time] - final) / step
+    return float(max(0.0, beyond.max()) * 100)
 
 
 # Trim

@@ -8,7 +8,7 @@ import measure
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Settling time of the load current after an input step.")
+    parser = argparse.ArgumentParser(description="Settling time and overshoot of the load current after an input step.")
     parser.add_argument("--step-time", type=float, required=True, help="time of the input step in s")
     parser.add_argument("--file", default="step.dat", help="data file in SIGNOFF_DIR")
     args = parser.parse_args()
@@ -19,9 +19,10 @@ def main():
         data = measure.read_wrdata(path, ["time", "iload"])
         print(f"step_post: read {path}, {len(data['time'])} points", file=sys.stderr)
 
-        # settle to 1% of the step
+        # settle to 1% of the step, and overshoot
         settle = measure.settle_time(data["time"], data["iload"], args.step_time)
-        figures = measure.check_figures({"settle_us": settle * 1e6})
+        overshoot = measure.overshoot_pct(data["time"], data["iload"], args.step_time)
+        figures = measure.check_figures({"settle_us": settle * 1e6, "overshoot_pct": overshoot})
     except measure.MeasureError as error:
         print(f"step_post: error: {error}", file=sys.stderr)
         return 1

@@ -298,6 +298,46 @@ def test_settle_rejects():
         measure.settle_time(time, 10e-6 + 1e-6 * np.sin(2 * math.pi * 1e6 * time), step_time)
 
 
+# Overshoot
+
+def second_order_step(q, step=1e-6, initial=10e-6, f0=1e6):
+    """Step at 20 us into an ideal second-order low-pass of quality factor q."""
+    step_time = 20e-6
+    time = jittered_grid(60e-6, 5e-9, seed=3)
+    zeta = 1 / (2 * q)
+    wd = 2 * math.pi * f0 * math.sqrt(1 - zeta ** 2)
+    after = np.clip(time - step_time, 0, None)
+    decay = np.exp(-zeta * 2 * math.pi * f0 * after)
+    response = 1 - decay * (np.cos(wd * after) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * after))
+    return time, initial + step * response, step_time
+
+
+@pytest.mark.parametrize("step", [1e-6, -1e-6])
+@pytest.mark.parametrize("q", [0.707, 0.83])
+def test_overshoot_second_order(q, step):
+    zeta = 1 / (2 * q)
+    known = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    time, current, step_time = second_order_step(q, step=step)
+    overshoot = measure.overshoot_pct(time, current, step_time)
+    print(f"q {q}, step {step:+.0e} A: overshoot {overshoot:.3f} % (known {known:.3f} %)")
+    assert overshoot == pytest.approx(known, abs=0.05)
+
+
+def test_overshoot_none_for_exponential():
+    time, current, step_time = ring_record(ring_hz=0.0)
+    assert measure.overshoot_pct(time, current, step_time) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_overshoot_rejects():
+    time, current, step_time = second_order_step(0.707)
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(time, current, time[-1] + 1e-6)
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(time, np.full_like(time, 10e-6), step_time)
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(time[:-1], current, step_time)
+
+
 # Trim
 
 TRIM_CODES = [0, 1, 2, 3, 4, 5, 6, 7]
@@ -411,8 +451,9 @@ def test_step_post(tmp_path):
     result = run_post("step_post.py", tmp_path, "--step-time", str(step_time), "--file", "settle.dat")
     assert result.returncode == 0
     figures = parse_figures(result.stdout)
-    assert sorted(figures) == ["settle_us"]
+    assert sorted(figures) == ["overshoot_pct", "settle_us"]
     assert figures["settle_us"] == pytest.approx(0.4 * math.log(100), rel=0.02)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_ac_post(tmp_path):
