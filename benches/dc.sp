@@ -16,19 +16,19 @@ if v(xbias.ref) < 5e-3
 end
 
 * headroom of the bias sources and signal copies, vds - vdsat
-* Devices outside the core are probed themselves, core devices through their replicas.
+* Every device is read through its replica, because the blocks are extracted.
 let margin_na_v = abs(@m.xhead_lossy_mna.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xhead_lossy_mna.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let margin_pb_v = abs(@m.xhead_lossless_mpb.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xhead_lossless_mpb.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let margin_pc_v = abs(@m.xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin_pc_v = abs(@m.xhead_adder_mpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xhead_adder_mpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let copy = vector(9)
-let copy[0] = abs(@m.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let copy[0] = abs(@m.xhead_buffer_mc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xhead_buffer_mc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let copy[1] = abs(@m.xhead_lossy_mpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xhead_lossy_mpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let copy[2] = abs(@m.xhead_lossy_mnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xhead_lossy_mnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let copy[3] = abs(@m.xhead_lossless_mpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xhead_lossless_mpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let copy[4] = abs(@m.xhead_lossless_mnf.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xhead_lossless_mnf.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let copy[5] = abs(@m.xhead_lossless_mno.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xhead_lossless_mno.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let copy[6] = abs(@m.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let copy[7] = abs(@m.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy[6] = abs(@m.xhead_adder_mpf.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xhead_adder_mpf.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let copy[7] = abs(@m.xhead_adder_mpo.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xhead_adder_mpo.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let copy[8] = abs(@m.xhead_lossy_mpd.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xhead_lossy_mpd.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let margin_copy_v = vecmin(copy)
 let margins = vector(4)

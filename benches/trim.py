@@ -19,21 +19,21 @@ TRIM_VDD = 3.3
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # bias sources and signal copies whose vds - vdsat is held at the picked code
-# Devices outside the core are probed in the filter, core devices through the
-# replicas of headroom.spice, because the extracted core cannot be probed.
+# Every device is read through its replica in headroom.spice, because the
+# extracted blocks cannot be probed.
 HEADROOM_DEVICES = [
     "xhead_lossy_mna.msky130_fd_pr__nfet_g5v0d10v5",
     "xhead_lossless_mpb.msky130_fd_pr__pfet_g5v0d10v5",
-    "xdut.xadd.xmpc1.msky130_fd_pr__pfet_g5v0d10v5",
-    "xdut.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5",
+    "xhead_adder_mpc.msky130_fd_pr__pfet_g5v0d10v5",
+    "xhead_buffer_mc.msky130_fd_pr__nfet_g5v0d10v5",
     "xhead_lossy_mpd.msky130_fd_pr__pfet_g5v0d10v5",
     "xhead_lossy_mpc.msky130_fd_pr__pfet_g5v0d10v5",
     "xhead_lossy_mnc.msky130_fd_pr__nfet_g5v0d10v5",
     "xhead_lossless_mpc.msky130_fd_pr__pfet_g5v0d10v5",
     "xhead_lossless_mnf.msky130_fd_pr__nfet_g5v0d10v5",
     "xhead_lossless_mno.msky130_fd_pr__nfet_g5v0d10v5",
-    "xdut.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5",
-    "xdut.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5",
+    "xhead_adder_mpf.msky130_fd_pr__pfet_g5v0d10v5",
+    "xhead_adder_mpo.msky130_fd_pr__pfet_g5v0d10v5",
 ]
 CORE_CHILDREN = ("int_lossy", "int_lossless")
 FLAT_NETS = ("b", "xlossy_x1", "xlossless_x2")
@@ -278,7 +278,8 @@ def main():
                      transient_lines(code, vdd, "tran 5n 30u 0 5n", "step.dat"), core)
             step = measure.read_wrdata(os.path.join(folder, "step.dat"), ["time", "iload"])
             figures.update(gain_db=measure.gain_db(amplitude, 5e-6), thd_db=thd_db,
-                           settle_us=measure.settle_time(step["time"], step["iload"], 20e-6) * 1e6)
+                           settle_us=measure.settle_time(step["time"], step["iload"], 20e-6) * 1e6,
+                           overshoot_pct=measure.overshoot_pct(step["time"], step["iload"], 20e-6))
         measure.check_figures(figures)
     except (measure.MeasureError, ValueError) as error:
         print(f"trim: error: {error}", file=sys.stderr)

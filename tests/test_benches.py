@@ -3,6 +3,7 @@
 import importlib.util
 import pathlib
 import re
+import sys
 import tomllib
 
 import pytest
@@ -23,7 +24,12 @@ REPLICAS = {
     "XHEAD_LOSSLESS_MNF": ("int_lossless", "XMNF"),
     "XHEAD_LOSSLESS_MNO": ("int_lossless", "XMNO"),
     "XHEAD_LOSSLESS_MPB": ("int_lossless", "XMPB1"),
+    "XHEAD_BUFFER_MC": ("input_buffer", "XMC"),
+    "XHEAD_ADDER_MPC": ("out_adder", "XMPC1"),
+    "XHEAD_ADDER_MPF": ("out_adder", "XMPF1"),
+    "XHEAD_ADDER_MPO": ("out_adder", "XMPO1"),
 }
+DRAWN = ("biquad", "input_buffer", "out_adder")
 
 
 def elements(path):
@@ -47,11 +53,15 @@ def includes(path):
 # Replicas of the core devices
 
 def drawn_gates():
-    """(finger width, length) of every row of the layout script."""
-    spec = importlib.util.spec_from_file_location("biquad_layout", ROOT / "layout" / "biquad.py")
-    layout = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(layout)
-    return {(width, length) for width, length, _, _ in layout.NMOS_ROWS + layout.PMOS_ROWS}
+    """(finger width, length) of every row of the layout scripts whose blocks the replicas copy."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    gates = set()
+    for cell in DRAWN:
+        spec = importlib.util.spec_from_file_location(f"{cell}_layout", ROOT / "layout" / f"{cell}.py")
+        layout = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(layout)
+        gates |= {(width, length) for width, length, _, _ in layout.NMOS_ROWS + layout.PMOS_ROWS}
+    return gates
 
 
 def size(words, key):
@@ -68,7 +78,7 @@ def test_replica_is_one_drawn_gate_of_its_core_device(replica):
     assert size(copy, "l") == size(original, "l")
     assert (size(copy, "w"), size(copy, "l")) in drawn_gates()
     gates = size(original, "w") / size(copy, "w")
-    assert gates in (2, 4)
+    assert gates in (1, 2, 4)
 
 
 def test_every_replica_is_checked():
@@ -82,7 +92,7 @@ def test_top_level_blocks_are_wired_as_in_the_filter():
     print("comparing blocks.spice with prism_biquad.spice")
     ports = {"vss": "0"}
     filter_lines = [[ports.get(word.lower(), word.lower()) for word in words] for words in elements(CELLS / "prism_biquad.spice")]
-    block_lines = [[word.lower() for word in words] for words in elements(BENCHES / "blocks.spice")]
+    block_lines = [[word.lower() for word in words] for words in elements(BENCHES / "blocks.spice") if words[0].lower() != "xwires"]
     assert sorted(block_lines) == sorted(filter_lines)
 
 
@@ -122,4 +132,4 @@ def test_whole_filter_lists_every_block():
 
 def test_command_fixture_holds_the_filter_sources_and_load_only():
     names = [path.name for path in includes(BENCHES / "fixture.spice")]
-    assert names == ["prism_biquad.spice", "sources.spice", "load.spice"]
+    assert names == ["prism_biquad.spice", "sources.spice", "wires.spice", "load.spice"]
