@@ -235,7 +235,7 @@ def main():
     with open(os.path.join(ROOT, args.out, "table.txt"), "w") as handle:
         handle.write("\n".join(report) + "\n")
     print("\n".join(report))
-    return 0
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

@@ -65,3 +65,68 @@ def test_rows_are_judged_on_the_crossing_benches():
 
 def test_met_rows_are_quiet():
     assert crossings.judge(ROWS, "ff_low_hot", {"bias.iref_pct": 100.0, "dc.margin_v": 0.8}) == []
+
+
+# Exit status of the whole command
+
+def fake_simulate(missed_figure=None, failed_bench=None):
+    """A stand-in for signoff sim that answers every bench at every corner and point asked for."""
+    figures = {
+        "trim": {"code": 7.0, "f0_error_pct": 0.5, "f0_khz": 1005.0, "f0_ratio_code0": 1.35,
+                 "f0_ratio_code15": 0.65, "step_max_pct": 5.0},
+        "ac": {"dc_gain_db": -0.3, "peaking_db": 0.1, "f0_khz": 1005.0},
+        "dc": {"offset_na": 500.0, "idd_ua": 170.0, "margin_v": 0.5},
+        "bias": {"iref_pct": 100.0},
+        "offset_terms": {},
+    }
+
+    def simulate(config, out, benches, corners, at=(), schematic=False):
+        points = [""]
+        for pair in at:
+            key, values = pair.split("=")
+            words = [f"{key}={float(value) if key == 'temp' else value}" for value in values.split(",")]
+            points = [f"{point} {word}".strip() for point in points for word in words]
+        results, failures = {}, {}
+        for bench in benches:
+            for corner in corners:
+                for point in points:
+                    if bench == failed_bench:
+                        failures[(bench, corner, point)] = "ngspice failed"
+                        continue
+                    values = dict(figures[bench])
+                    if missed_figure and missed_figure[0] == bench:
+                        values[missed_figure[1]] = missed_figure[2]
+                    results[(bench, corner, point)] = values
+        return results, failures
+
+    return simulate
+
+
+def run_main(monkeypatch, tmp_path, **fault):
+    monkeypatch.setattr(crossings, "simulate", fake_simulate(**fault))
+    monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
+    monkeypatch.setattr(crossings, "read_toml", lambda path: crossings.tomllib.load(open(ROOT / path, "rb")))
+    monkeypatch.setattr(crossings, "write_config", lambda path, corners, codes: None)
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--out", "out"])
+    status = crossings.main()
+    table = (tmp_path / "out" / "table.txt").read_text()
+    print(table.splitlines()[-1])
+    return status, table
+
+
+def test_all_met_exits_zero(monkeypatch, tmp_path):
+    status, table = run_main(monkeypatch, tmp_path)
+    assert status == 0
+    assert table.splitlines()[-1] == "crossings: 0 crossing figures missed or failed"
+
+
+def test_missed_figure_exits_non_zero_after_the_table(monkeypatch, tmp_path):
+    status, table = run_main(monkeypatch, tmp_path, missed_figure=("ac", "peaking_db", 2.0))
+    assert status == 1
+    assert "missed: ss_high_cold: peaking ac.peaking_db = 2" in table
+
+
+def test_failed_bench_exits_non_zero(monkeypatch, tmp_path):
+    status, table = run_main(monkeypatch, tmp_path, failed_bench="bias")
+    assert status == 1
+    assert "bias failed: ngspice failed" in table
