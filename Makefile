@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 .PHONY: main test pytest layout layout-plot model budget signoff crossings datasheet system $(BENCHES)
 
 # whole filter at tt, figures and plots
-main: layout
+main: layout model
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) tran --corner tt
 	python3 benches/plot_main.py --ac $(SIM).ac/spec/ac/tt/ac.dat --tran $(SIM).tran/spec/tran/tt/tran.dat --out doc/plots
@@ -21,9 +21,12 @@ test: pytest layout model signoff
 pytest:
 	python3 -m pytest -q tests
 
-# drawn core, build/gds/biquad.gds
-layout:
-	$(PYTHON_EXE) layout/biquad.py
+# drawn blocks, build/gds/CELL.gds
+LAYOUT_CELLS := biquad bias_cgm input_buffer out_adder
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/units.py
+	$(PYTHON_EXE) $<
 
 # Verilog-A model, build/model/prism_biquad.osdi
 model: build/model/prism_biquad.osdi
@@ -49,7 +52,7 @@ budget: layout model
 	python3 benches/budget.py --runs $(SIM).model/spec/model --out doc/budget.rst
 
 # shortest benches at the crossings of the corners, outside CI
-crossings: layout
+crossings: layout model
 	python3 benches/crossings.py
 
 # long records on the Verilog-A model fitted at tt, outside CI
@@ -77,5 +80,5 @@ datasheet: layout-plot budget
 	python3 benches/datasheet_table.py --values $(DATASHEET_VALUES) --out doc/datasheet_rows.rst
 
 # one bench at one corner, e.g. make step CORNER=slow_cold
-$(BENCHES): layout
+$(BENCHES): layout model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
