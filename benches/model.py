@@ -49,9 +49,14 @@ def subckt(text, name):
 # In-circuit filter with sense sources
 
 def sensed_filter(prefix):
-    """Wire the blocks of prism_biquad with a 0 V source at each block pin on nets a and c."""
+    """Wire the blocks of prism_biquad with a 0 V source at each block pin on nets a and c.
+
+    The wire loads between blocks come from the bench-side subcircuit wires, as in the fixture.
+    """
     with open(os.path.join(CELLS, "prism_biquad.spice")) as handle:
         ports, body = subckt(handle.read(), "prism_biquad")
+    with open(os.path.join(BENCHES, "wires.spice")) as handle:
+        wire_ports, wire_body = subckt(handle.read(), "wires")
     fixed = {"vdd": "vdd", "vss": "0", **{port: port for port in ports if port.startswith("trim")}}
     lines, wire_load = [], {net: 0.0 for net in SENSED_NETS}
 
@@ -59,25 +64,27 @@ def sensed_filter(prefix):
         return fixed.get(net, prefix + net)
 
     for words in body:
-        kind = words[0][0].lower()
-        if kind == "x":
-            name, nets, cell = words[0].lower(), words[1:-1], words[-1]
-            pins = []
-            for net in nets:
-                if net in SENSED_NETS:
-                    pin = f"{prefix}{net}_{name}"
-                    lines.append(f"vs_{prefix}{name}_{net} {rename(net)} {pin} 0")
-                    pins.append(pin)
-                else:
-                    pins.append(rename(net))
-            lines.append(f"x{prefix}{name} {' '.join(pins)} {cell}")
-        elif kind == "c":
-            lines.append(f"c{prefix}{words[0]} {rename(words[1])} {rename(words[2])} {words[3]}")
-            for net in SENSED_NETS:
-                if net in words[1:3] and "vss" in words[1:3]:
-                    wire_load[net] += spice_number(words[3])
-        else:
+        if words[0][0].lower() != "x":
             raise measure.MeasureError(f"prism_biquad holds an element that the model bench can't wire: {' '.join(words)}")
+        name, nets, cell = words[0].lower(), words[1:-1], words[-1]
+        pins = []
+        for net in nets:
+            if net in SENSED_NETS:
+                pin = f"{prefix}{net}_{name}"
+                lines.append(f"vs_{prefix}{name}_{net} {rename(net)} {pin} 0")
+                pins.append(pin)
+            else:
+                pins.append(rename(net))
+        lines.append(f"x{prefix}{name} {' '.join(pins)} {cell}")
+
+    # wire loads, whose ports are named as the nets that they load
+    for words in wire_body:
+        if words[0][0].lower() != "c" or not set(words[1:3]) <= set(wire_ports):
+            raise measure.MeasureError(f"wires holds an element that the model bench can't wire: {' '.join(words)}")
+        lines.append(f"c{prefix}{words[0]} {rename(words[1])} {rename(words[2])} {words[3]}")
+        for net in SENSED_NETS:
+            if net in words[1:3] and "vss" in words[1:3]:
+                wire_load[net] += spice_number(words[3])
 
     # sensor and load as in the fixture
     resistance, capacitance = sensor_source()
@@ -155,11 +162,16 @@ def mim_probe(width, length):
 
 
 def resistor_probe(text):
-    """One unit of the bias resistor ladder, whose value sets gm as 1/R."""
+    """One unit of the bias resistor ladder, whose value sets gm as 1/R.
+
+    Magic writes the drawn unit as the kit's fixed-width device (sky130_fd_pr__res_high_po_0p69,
+    with l only), so any device whose name begins with the resistor's is taken, under its own name.
+    """
     for words in subckt(text, "bias_cgm")[1]:
-        if words[0][0] in "xX" and RESISTOR in [word.lower() for word in words]:
+        names = [word for word in words if word.lower().startswith(RESISTOR)]
+        if words[0][0] in "xX" and names:
             sizes = " ".join(word for word in words if "=" in word)
-            return ["* one unit of the bias ladder", "vres rprobe 0 dc 1", f"xres rprobe 0 0 {RESISTOR} {sizes}"]
+            return ["* one unit of the bias ladder", "vres rprobe 0 dc 1", f"xres rprobe 0 0 {names[0]} {sizes}"]
     raise measure.MeasureError(f"bias_cgm holds no {RESISTOR}")
 
 

@@ -165,3 +165,20 @@ def test_read_dc_keeps_one_label_and_refuses_garbage():
         model.read_dc("dc corner_vc = nan\n", "corner")
     with pytest.raises(measure.MeasureError):
         model.read_dc("dc corner_vc = 1.8.2\n", "corner")
+
+
+@pytest.mark.parametrize("line, device, sizes", [
+    ("XR1 ref vss vss sky130_fd_pr__res_high_po w=0.69 l=142", "sky130_fd_pr__res_high_po", "w=0.69 l=142"),
+    ("X0 ref vss vss sky130_fd_pr__res_high_po_0p69 l=142", "sky130_fd_pr__res_high_po_0p69", "l=142"),
+])
+def test_resistor_probe_takes_the_unit_as_written(line, device, sizes):
+    text = f".subckt bias_cgm vdd vss nbias pbias\nXM1 nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20\n{line}\n.ends\n"
+    probe = model.resistor_probe(text)
+    print(probe[-1])
+    assert probe[-1] == f"xres rprobe 0 0 {device} {sizes}"
+
+
+def test_resistor_probe_refuses_a_bias_without_resistor():
+    text = ".subckt bias_cgm vdd vss nbias pbias\nXM1 nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20\n.ends\n"
+    with pytest.raises(measure.MeasureError):
+        model.resistor_probe(text)

@@ -13,7 +13,6 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-FIXTURES = pathlib.Path(__file__).resolve().parent / "fixtures"
 sys.path.insert(0, str(BENCHES))
 
 import system  # noqa: E402
@@ -97,7 +96,7 @@ def test_params_need_corner_and_conditions(tmp_path):
 
 def test_header_conditions():
     progress("header conditions")
-    assert system.header_conditions(FIXTURES / "system_header.spice") == (27.0, 3.3)
+    assert system.header_conditions(CASES / "system_header.spice") == (27.0, 3.3)
     with pytest.raises(MeasureError, match="no temperature"):
         system.header_conditions(CASES / "system_header_no_temp.spice")
     with pytest.raises(MeasureError, match="not found"):
@@ -107,7 +106,7 @@ def test_header_conditions():
 def test_header_with_two_temperatures_fails(tmp_path):
     progress("header with two temperatures")
     path = tmp_path / "header.spice"
-    path.write_text((FIXTURES / "system_header.spice").read_text() + ".option temp=125\n")
+    path.write_text((CASES / "system_header.spice").read_text() + ".option temp=125\n")
     with pytest.raises(MeasureError, match="temperature"):
         system.header_conditions(path)
 
@@ -374,8 +373,8 @@ def test_sensor_record_is_seeded_and_within_range():
 # Script
 
 @pytest.mark.parametrize("params, header, message", [
-    ("model_params_absent.json", "../fixtures/system_header.spice", "file not found"),
-    ("model_params_missing.json", "../fixtures/system_header.spice", "parameters missing"),
+    ("model_params_absent.json", "system_header.spice", "file not found"),
+    ("model_params_missing.json", "system_header.spice", "parameters missing"),
     ("model_params_default.json", "system_header_no_temp.spice", "no temperature"),
 ])
 def test_script_stops_on_bad_input(tmp_path, params, header, message):
