@@ -34,5 +34,5 @@ XHEAD_BUFFER_MC copy_a copy_iin 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=5 ad=2.
 
 * out_adder: P_C unit, feedback copy into A, output copy into iout
 XHEAD_ADDER_MPC copy_c copy_pbias copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XHEAD_ADDER_MPF copy_a copy_c copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.25 l=6 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
-XHEAD_ADDER_MPO copy_iout copy_c copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.25 l=6 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+XHEAD_ADDER_MPF copy_a copy_c copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.83 l=4 ad=0.8207 as=0.8207 pd=6.24 ps=6.24
+XHEAD_ADDER_MPO copy_iout copy_c copy_vdd copy_vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.83 l=4 ad=0.8207 as=0.8207 pd=6.24 ps=6.24

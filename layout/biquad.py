@@ -34,8 +34,10 @@ VSS_X = 7.0
 SIDE = 28.0
 GAP = 2.0
 PITCH = SIDE + GAP
-ROWS, COLUMNS = 7, 9
-C1_UNITS = {(3, 4), (2, 4), (4, 4), (3, 3), (3, 5)}
+ROWS, COLUMNS = 8, 8
+C1_UNITS = {(3, 3), (3, 4), (4, 3), (4, 4)}
+# Two inner units are dummies, placed point-symmetric about the centre so that C2 keeps its centroid.
+INNER_DUMMIES = {(1, 1), (6, 6)}
 
 # capacitor wiring
 STRAP = 3.0
@@ -94,7 +96,7 @@ def draw_capacitors(cell, x, y):
         return db.DBox(left + column * PITCH, bottom + row * PITCH, left + column * PITCH + SIDE, bottom + row * PITCH + SIDE)
 
     def net(row, column):
-        if row in (0, ROWS - 1) or column in (0, COLUMNS - 1):
+        if row in (0, ROWS - 1) or column in (0, COLUMNS - 1) or (row, column) in INNER_DUMMIES:
             return "vss"
         return "x1" if (row, column) in C1_UNITS else "x2"
 
@@ -148,11 +150,11 @@ def draw_capacitors(cell, x, y):
         shapes["met4"].insert(db.DBox(centre.x - STRAP / 2, centre.y, centre.x + STRAP / 2, outer.top))
 
     # run met5 leads down to the pads
-    # All three leads start in row 2, so the units under the x1 lead see the same wiring as those under x2.
-    # The column 5 lead carries no pad and only mirrors the column 3 lead about C1.
+    # Every lead starts in row 3, so the units under the x1 lead see the same wiring as those under x2.
+    # The column 4 and 5 leads carry no pad and only mirror the column 3 and 2 leads about C1.
     pads = {}
-    for column, name in ((3, "x2"), (4, "x1"), (5, None)):
-        site = lead_site(2, column)
+    for column, name in ((2, "x2"), (3, "x1"), (4, None), (5, None)):
+        site = lead_site(3, column)
         centre = site.center()
         fill_vias(shapes["via4"], site, 0.8, 0.8, 0.0)
         start = y if name else outer.bottom
@@ -196,8 +198,11 @@ def main():
     transistor_part = transistors(cell)
 
     # centre the capacitor array above the transistors
+    # Shift it right where it is narrower than the rows, so that the vss column, which climbs
+    # outside the x1 and x2 columns, still ends under the bottom plate.
     _, _, right, top = transistor_part
-    array_x, array_y = (RING_X + right - ARRAY_WIDTH) / 2, top + ARRAY_GAP
+    array_x = max((RING_X + right - ARRAY_WIDTH) / 2, right + VSS_X + STRAP_WIDTH + MARGIN - ARRAY_WIDTH)
+    array_y = top + ARRAY_GAP
     join(cell, transistor_part, draw_capacitors(cell, snap(array_x), snap(array_y)), snap(array_y))
 
     path = pathlib.Path("build/gds/biquad.gds")

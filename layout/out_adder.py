@@ -8,9 +8,9 @@ from units import Drawing, block, ring, row_length
 
 # rows from the bottom: finger width, length, each unit's drain (None for a dummy), gate
 # P_C is four P_B units of the core. Diode, feedback and output copies are 1, 2 and 2
-# units of two 4.25 um gates, centred on the diode.
+# units of two 2.83 um gates, centred on the diode.
 PMOS_ROWS = [(12.0, 16, [None, "in", "in", "in", "in", None], "pbias"),
-             (4.25, 6, [None, "fb", "out", "in", "out", "fb", None], "in")]
+             (2.83, 4, [None, "fb", "out", "in", "out", "fb", None], "in")]
 NMOS_ROWS = []
 
 # floor plan
