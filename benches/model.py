@@ -562,6 +562,8 @@ def main():
         netlist = trim.netlist_text(netlist_path)
         flat, core, _ = trim.core_netlist(netlist)
         print(f"model: core netlist {netlist_path}: {core}", file=sys.stderr)
+        for cell in trim.LEAVES:
+            print(f"model: {trim.leaf_netlist(netlist, cell)}", file=sys.stderr)
 
         if args.mode == "core":
             # fit the core alone at the default code, as in the mismatch run

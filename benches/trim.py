@@ -36,6 +36,7 @@ HEADROOM_DEVICES = [
     "xhead_adder_mpo.msky130_fd_pr__pfet_g5v0d10v5",
 ]
 CORE_CHILDREN = ("int_lossy", "int_lossless")
+LEAVES = ("bias_cgm", "input_buffer", "out_adder")
 FLAT_NETS = ("b", "xlossy_x1", "xlossless_x2")
 MARGIN = re.compile(r"^margin code (\d+) = (\S+)$")
 
@@ -117,6 +118,25 @@ def core_netlist(text):
     if not devices:
         raise measure.MeasureError("the biquad of the netlist holds neither its integrators nor devices")
     return True, f"flat biquad of {devices} devices and {capacitors} capacitors, as extracted", nets
+
+
+def leaf_netlist(text, cell):
+    """A line that says whether a leaf block in a netlist is its schematic or its extraction.
+
+    An extraction carries Magic's wiring capacitors, and the leaves' schematics hold none.
+    """
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b", text)
+    if not match:
+        raise measure.MeasureError(f"the netlist holds no subcircuit {cell}")
+    lines = [line.split() for line in match.group(0).replace("\n+", " ").splitlines()[1:-1]]
+    lines = [words for words in lines if words and words[0][0] not in "*$"]
+    devices = sum(words[0][0] in "xXmMrR" for words in lines)
+    capacitors = sum(words[0][0] in "cC" for words in lines)
+    if not devices:
+        raise measure.MeasureError(f"the subcircuit {cell} holds no device")
+    if capacitors:
+        return f"{cell} of {devices} devices and {capacitors} capacitors, as extracted"
+    return f"schematic {cell} of {devices} devices"
 
 
 def netlist_text(path, parents=()):
@@ -236,8 +256,11 @@ def main():
 
         # say which core is simulated, schematic or extracted
         netlist = environment("SIGNOFF_NETLIST")
-        flat, core, nets = core_netlist(netlist_text(netlist))
+        text = netlist_text(netlist)
+        flat, core, nets = core_netlist(text)
         print(f"trim: core netlist {netlist}: {core}", file=sys.stderr)
+        for cell in LEAVES:
+            print(f"trim: {leaf_netlist(text, cell)}", file=sys.stderr)
         if args.mode == "drift" and flat and (missing := [net for net in FLAT_NETS if net not in nets]):
             raise measure.MeasureError(f"the flat biquad has no net {', '.join(missing)}, so the headroom of its copies can't be read")
 

@@ -160,3 +160,33 @@ def test_included_core_is_read(tmp_path):
     (tmp_path / "cells.spice").write_text(f'* The cells of bench drift\n.include "{tmp_path / "biquad.spice"}"\n')
     flat, _, _ = trim.core_netlist(trim.netlist_text(str(tmp_path / "cells.spice")))
     assert flat
+
+
+# Leaf blocks, schematic or extracted
+
+LEAF_SCHEMATIC = """.subckt input_buffer vss iin out
+XMD iin iin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=5
+XMC out iin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=5
+.ends input_buffer
+"""
+LEAF_EXTRACTED = """* input_buffer, extracted by Magic
+.subckt input_buffer vss iin out
+X0 out iin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=5
+X1 iin iin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=5
+C0 iin vss 12.5f
+C1 out vss 9.1f
+C2 iin out 1.2f
+.ends
+"""
+
+
+def test_leaf_is_named_schematic_or_extracted():
+    assert trim.leaf_netlist(LEAF_SCHEMATIC, "input_buffer") == "schematic input_buffer of 2 devices"
+    assert trim.leaf_netlist(LEAF_EXTRACTED, "input_buffer") == "input_buffer of 2 devices and 3 capacitors, as extracted"
+
+
+def test_leaf_missing_or_empty_fails():
+    with pytest.raises(MeasureError):
+        trim.leaf_netlist(LEAF_SCHEMATIC, "out_adder")
+    with pytest.raises(MeasureError):
+        trim.leaf_netlist(".subckt input_buffer vss iin out\nC0 iin vss 1f\n.ends\n", "input_buffer")
