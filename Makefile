@@ -49,7 +49,7 @@ signoff:
 # f0 and Q error budget from the model at the three corners, outside CI
 budget: layout model
 	signoff sim $(CONFIG) model
-	python3 benches/budget.py --runs $(SIM).model/spec/model --out doc/budget.rst
+	python3 benches/budget.py --runs $(SIM).model/spec/model --out doc/datasheet.rst
 
 # shortest benches at the crossings of the corners, outside CI
 crossings: layout model
@@ -77,7 +77,7 @@ datasheet: layout-plot budget
 	-signoff sim $(CONFIG) step -j $(DATASHEET_JOBS)
 	-signoff sim $(CONFIG) noise --corner tt -j $(DATASHEET_JOBS)
 	python3 benches/datasheet_plots.py --temps=$(DRIFT_TEMPS) --out doc/plots
-	python3 benches/datasheet_table.py --values $(DATASHEET_VALUES) --out doc/datasheet_rows.rst
+	python3 benches/datasheet_table.py --values $(DATASHEET_VALUES) --out doc/datasheet.rst
 
 # one bench at one corner, e.g. make step CORNER=slow_cold
 $(BENCHES): layout model

@@ -56,7 +56,245 @@ Figures over the corners
 
 The table below is written by ``make datasheet`` from the values of the last full run, ``signoff run signoff/prism_biquad.toml`` as started by ``make test``. Each cell is the worst value at that corner over the supply and temperature ends or mismatch samples that the row names. The limits are those of the specification, or the project's own for the trim ladder, the trimmed part, the loss residue and the model's core fit. Two rows are not met: the largest trim step (7.27 % at fast_hot against 6 %, out of reach after three recorded attempts, see the design note "Trim step above 6 %") and the stretch noise row (12.8 nA against 12 nA).
 
-.. include:: datasheet_rows.rst
+.. begin generated row table
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+     - Bench
+     - Source
+   * - f0_trimmed
+     - +/-4
+     - 0.7339 (27 C, 3.3 V)
+     - 1.368 (27 C, 3.3 V)
+     - 2.731 (27 C, 3.3 V)
+     - %
+     - trim
+     - extracted core
+   * - f0_drift
+     - +/-15
+     - -11.99 (125 C, 2.97 V)
+     - -12.57 (125 C, 2.97 V)
+     - -12.14 (125 C, 2.97 V)
+     - %
+     - drift
+     - extracted core
+   * - dc_gain
+     - +/-0.8
+     - -0.542 (125 C, 2.97 V)
+     - -0.5333 (125 C, 2.97 V)
+     - -0.5662 (125 C, 2.97 V)
+     - dB
+     - ac
+     - extracted core
+   * - dc_gain_mismatch
+     - +/-0.8
+     - -0.4739 (sample 25)
+     - not required
+     - not required
+     - dB
+     - ac
+     - extracted core
+   * - peaking
+     - at most 1
+     - 0.3147
+     - 0.2777
+     - 0.3919
+     - dB
+     - ac
+     - extracted core
+   * - peaking_mismatch
+     - at most 1
+     - 0.3417 (sample 8)
+     - not required
+     - not required
+     - dB
+     - ac
+     - extracted core
+   * - offset_sigma
+     - at most 300
+     - 232.1 (sigma of 30 samples)
+     - not required
+     - not required
+     - nA
+     - dc
+     - extracted core
+   * - thd
+     - at most -36
+     - -43.88
+     - -41.12
+     - -45.04
+     - dB
+     - tran
+     - extracted core
+   * - supply_current
+     - at most 300
+     - 174.3
+     - not required
+     - not required
+     - uA
+     - dc
+     - extracted core
+   * - function_typical
+     - +/-0.8
+     - -0.3316
+     - not required
+     - not required
+     - dB
+     - tran
+     - extracted core
+   * - function_corners
+     - +/-0.8
+     - -0.5162 (125 C, 2.97 V)
+     - -0.5061 (125 C, 2.97 V)
+     - -0.5448 (125 C, 2.97 V)
+     - dB
+     - tran
+     - extracted core
+   * - stability
+     - at most 3
+     - 1.205
+     - 1.363
+     - 1.06
+     - us
+     - step
+     - extracted core
+   * - startup
+     - 95 to 105
+     - 100
+     - 100
+     - 100
+     - %
+     - startup
+     - extracted core
+   * - model_f0
+     - +/-3
+     - 0.6276
+     - 0.5503
+     - 0.7541
+     - %
+     - model
+     - model
+   * - noise (stretch)
+     - at most 12
+     - 12.8
+     - not required
+     - not required
+     - nA
+     - noise
+     - extracted core
+   * - trim_span_up
+     - at least 1.3
+     - 1.354 (27 C, 3.3 V)
+     - 1.343 (27 C, 3.3 V)
+     - 1.359 (27 C, 3.3 V)
+     -
+     - trim
+     - extracted core
+   * - trim_span_down
+     - at most 0.7
+     - 0.6375 (27 C, 3.3 V)
+     - 0.6594 (27 C, 3.3 V)
+     - 0.6138 (27 C, 3.3 V)
+     -
+     - trim
+     - extracted core
+   * - trim_step
+     - at most 6
+     - 6.544 (27 C, 3.3 V)
+     - 5.99 (27 C, 3.3 V)
+     - 7.268 (27 C, 3.3 V)
+     - %
+     - trim
+     - extracted core
+   * - trimmed_dc_gain
+     - +/-0.8
+     - -0.543 (125 C, 2.97 V)
+     - -0.6143 (125 C, 2.97 V)
+     - -0.4977 (125 C, 2.97 V)
+     - dB
+     - drift
+     - extracted core
+   * - trimmed_peaking
+     - at most 1
+     - 0.4545 (-40 C, 3.63 V)
+     - 0.2888 (-40 C, 3.63 V)
+     - 0.7 (-40 C, 3.63 V)
+     - dB
+     - drift
+     - extracted core
+   * - trimmed_gain
+     - +/-0.8
+     - -0.5162 (125 C, 2.97 V)
+     - -0.5973 (125 C, 2.97 V)
+     - -0.4618 (125 C, 2.97 V)
+     - dB
+     - drift
+     - extracted core
+   * - trimmed_thd
+     - at most -36
+     - -43.29 (-40 C, 2.97 V)
+     - -44.52 (125 C, 3.63 V)
+     - -42.35 (-40 C, 2.97 V)
+     - dB
+     - drift
+     - extracted core
+   * - trimmed_stability
+     - at most 3
+     - 1.353 (125 C, 2.97 V)
+     - 1.333 (125 C, 2.97 V)
+     - 1.478 (-40 C, 3.63 V)
+     - us
+     - drift
+     - extracted core
+   * - trimmed_headroom
+     - at least 0.15
+     - 0.8168 (125 C, 2.97 V)
+     - 0.575 (125 C, 2.97 V)
+     - 0.8607 (125 C, 2.97 V)
+     - V
+     - drift
+     - extracted core
+   * - headroom
+     - at least 0.15
+     - 1.081
+     - 1.144
+     - 0.7271
+     - V
+     - dc
+     - extracted core
+   * - loss_residue
+     - +/-3
+     - 0.5296
+     - 0.6363
+     - 0.8104
+     - %
+     - core
+     - extracted core
+   * - loss_residue_mismatch
+     - +/-3
+     - 0.936 (sample 26)
+     - not required
+     - not required
+     - %
+     - core
+     - extracted core
+   * - model_core_fit
+     - at most 3
+     - 1.109
+     - 0.8035
+     - 1.529
+     - %
+     - model
+     - model
+
+.. end generated row table
 
 Main curves
 -----------
@@ -163,7 +401,51 @@ The budget moves one group of model parameters at a time from its value at tt to
 
 Each term is 100 ln of the model's f0 (or Q) with that group moved over its value at tt, so the terms add, and the residue is the total less their sum. The column "change" is the plain percentage change. f0 comes from an ngspice run of the model for each set, with the load diode held at tt and 27 C, and Q from the model's dominant pole pair. The untrimmed part runs at the default code. The drift runs at the picked code from 27 C and 3.3 V to each supply and temperature end.
 
-.. include:: budget.rst
+.. begin generated budget
+
+Untrimmed error against tt at the default code, 100 ln(ratio) in %
+
+=========  ======  =====  ======  ======  ==========  =====  =======  ======  ======
+where      figure  R      C       mirror  bias share  loss   residue  total   change
+=========  ======  =====  ======  ======  ==========  =====  =======  ======  ======
+slow_cold  f0      -9.08  -11.71  +0.79   +5.72       +0.03  +0.26    -13.99  -13.05
+           Q       -2.53  -3.81   +0.15   +4.71       +0.00  +0.02    -1.45   -1.44
+fast_hot   f0      +8.90  +12.20  -1.56   -4.84       +0.08  -0.02    +14.77  +15.91
+           Q       +2.74  +4.52   -0.78   -3.73       +0.01  +0.04    +2.80   +2.84
+=========  ======  =====  ======  ======  ==========  =====  =======  ======  ======
+
+Drift with the code held, from 27 C and 3.3 V, 100 ln(ratio) in %
+
+========================  ======  =====  =====  ======  ==========  =====  =======  ======  ======
+where                     figure  R      C      mirror  bias share  loss   residue  total   change
+========================  ======  =====  =====  ======  ==========  =====  =======  ======  ======
+tt, -40 C, 2.97 V         f0      +3.08  +0.00  +0.07   +3.16       +0.04  -0.03    +6.31   +6.52
+                          Q       +0.91  +0.00  -1.61   +2.52       +0.01  -0.09    +1.73   +1.75
+tt, -40 C, 3.63 V         f0      +3.08  +0.00  +1.48   +4.73       -0.17  -0.01    +9.10   +9.53
+                          Q       +0.91  +0.00  -0.96   +3.86       -0.03  -0.09    +3.69   +3.76
+tt, 125 C, 2.97 V         f0      -6.29  +0.00  -2.48   -3.95       +0.24  -0.04    -12.51  -11.76
+                          Q       -1.79  +0.00  +0.74   -3.05       +0.04  -0.12    -4.18   -4.09
+tt, 125 C, 3.63 V         f0      -6.29  +0.00  -0.91   -2.75       +0.01  -0.00    -9.94   -9.46
+                          Q       -1.79  +0.00  +1.57   -2.14       +0.00  -0.13    -2.49   -2.45
+slow_cold, -40 C, 2.97 V  f0      +3.12  +0.00  -0.23   +2.57       +0.03  -0.04    +5.45   +5.60
+                          Q       +0.88  +0.00  -1.65   +1.92       +0.00  -0.08    +1.07   +1.08
+slow_cold, -40 C, 3.63 V  f0      +3.12  +0.00  +1.23   +4.08       -0.19  -0.01    +8.23   +8.57
+                          Q       +0.88  +0.00  -1.08   +3.13       -0.03  -0.10    +2.80   +2.84
+slow_cold, 125 C, 2.97 V  f0      -6.36  +0.00  -3.39   -3.67       +0.44  -0.09    -13.07  -12.25
+                          Q       -1.73  +0.00  +0.10   -2.69       +0.08  -0.10    -4.35   -4.26
+slow_cold, 125 C, 3.63 V  f0      -6.36  +0.00  -0.91   -2.22       +0.05  -0.06    -9.51   -9.07
+                          Q       -1.73  +0.00  +1.44   -1.68       +0.01  -0.13    -2.09   -2.07
+fast_hot, -40 C, 2.97 V   f0      +2.99  +0.00  +0.45   +3.63       +0.05  +0.05    +7.17   +7.44
+                          Q       +0.96  +0.00  -1.54   +3.18       +0.01  -0.09    +2.52   +2.55
+fast_hot, -40 C, 3.63 V   f0      +2.99  +0.00  +1.83   +5.33       -0.17  -0.00    +9.97   +10.48
+                          Q       +0.96  +0.00  -0.81   +4.69       -0.02  -0.09    +4.73   +4.84
+fast_hot, 125 C, 2.97 V   f0      -6.22  +0.00  -2.33   -4.31       +0.19  +0.01    -12.67  -11.90
+                          Q       -1.88  +0.00  +0.87   -3.58       +0.02  -0.11    -4.70   -4.59
+fast_hot, 125 C, 3.63 V   f0      -6.22  +0.00  -1.15   -3.15       -0.00  -0.00    -10.52  -9.99
+                          Q       -1.88  +0.00  +1.56   -2.66       -0.00  -0.13    -3.12   -3.07
+========================  ======  =====  =====  ======  ==========  =====  =======  ======  ======
+
+.. end generated budget
 
 Untrimmed, the R and C terms add at both extreme corners, because each corner takes res and cap to the same side, and the bias share takes back about a quarter of them. The trim corrects the sum. With the code held, the drift is set by R (the tc1 of res_high_po) and by the bias share, and the loss term stays under 0.5 %. The model's drift at slow_cold, 125 C, 2.97 V reads -12.3 % against -12.6 % for the transistor filter in the drift bench.
 
