@@ -7,7 +7,7 @@ BENCHES := ac dc tran step startup trim drift noise
 SIM := build/signoff/prism_biquad.sim
 PYTHON_EXE ?= python3
 
-.PHONY: main test pytest layout layout-plot model budget signoff crossings datasheet system $(BENCHES)
+.PHONY: main test pytest layout lef layout-plot model budget signoff crossings datasheet system $(BENCHES)
 
 # whole filter at tt, figures and plots
 main: layout model
@@ -15,18 +15,27 @@ main: layout model
 	signoff sim $(CONFIG) tran --corner tt
 	python3 benches/plot_main.py --ac $(SIM).ac/spec/ac/tt/ac.dat --tran $(SIM).tran/spec/tran/tt/tran.dat --out doc/plots
 
-# unit tests, the drawn core and the model, then every configuration
-test: pytest layout model signoff
+# unit tests, the drawn blocks, the macro and its LEF, the model, then every configuration
+test: pytest layout lef model signoff
 
 pytest:
 	python3 -m pytest -q tests
 
 # drawn blocks, build/gds/CELL.gds
 LAYOUT_CELLS := biquad bias_cgm input_buffer out_adder
-layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds) build/gds/prism_biquad.gds
 
 build/gds/%.gds: layout/%.py layout/units.py
 	$(PYTHON_EXE) $<
+
+# whole macro from the drawn blocks, and its LEF abstract written by Magic
+build/gds/prism_biquad.gds: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+lef: build/lef/prism_biquad.lef
+
+build/lef/prism_biquad.lef: build/gds/prism_biquad.gds layout/lef.tcl cells/prism_biquad.spice
+	@test -n "$(PDK_ROOT)" || { echo "make lef: PDK_ROOT is not set" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl
 
 # Verilog-A model, build/model/prism_biquad.osdi
 model: build/model/prism_biquad.osdi
@@ -36,7 +45,7 @@ build/model/prism_biquad.osdi: model/prism_biquad.va
 	openvaf $< -o $@
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/gds/biquad.gds doc/plots/layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/prism_biquad.gds doc/plots/layout.png
 
 signoff:
 	@for config in $(CONFIGS); do \
