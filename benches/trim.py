@@ -154,8 +154,11 @@ def netlist_text(path, parents=()):
 
 
 def dut_node(node, flat):
-    """Name a top-level net of headroom.spice as it is in the fixture's filter."""
-    if node in ("0", "vdd"):
+    """Name a top-level net of headroom.spice as it is in the fixture's filter.
+
+    The supply and the filter's signal pins are the fixture's own top-level nets.
+    """
+    if node in ("0", "vdd", "iin", "iout"):
         return node
     if flat and node.startswith("xcore."):
         node = "xcore." + node[len("xcore."):].replace(".", "_")

@@ -134,6 +134,8 @@ def test_inner_nets_take_their_extracted_names_on_a_flat_core():
     assert trim.dut_node("xcore.b", flat=True) == "xdut.xcore.b"
     assert trim.dut_node("a", flat=True) == "xdut.a"
     assert trim.dut_node("vdd", flat=True) == "vdd"
+    assert trim.dut_node("iin", flat=True) == "iin"
+    assert trim.dut_node("iout", flat=False) == "iout"
 
 
 def test_replicas_read_the_filter_through_copies_only():
