@@ -7,7 +7,7 @@ BENCHES := ac dc tran step startup trim drift noise
 SIM := build/signoff/prism_biquad.sim
 PYTHON_EXE ?= python3
 
-.PHONY: main test pytest layout lef layout-plot model budget signoff crossings datasheet system $(BENCHES)
+.PHONY: main test pytest layout lef layout-plot model offset budget signoff crossings datasheet system $(BENCHES)
 
 # whole filter at tt, figures and plots
 main: layout model
@@ -16,7 +16,7 @@ main: layout model
 	python3 benches/plot_main.py --ac $(SIM).ac/spec/ac/tt/ac.dat --tran $(SIM).tran/spec/tran/tt/tran.dat --out doc/plots
 
 # unit tests, the drawn blocks, the macro and its LEF, the model, then every configuration
-test: pytest layout lef model signoff
+test: pytest layout lef model signoff offset
 
 pytest:
 	python3 -m pytest -q tests
@@ -54,6 +54,12 @@ signoff:
 	done
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# systematic output offset, the dc bench's nominal sample at each corner and both supply ends
+offset: layout model
+	@mkdir -p build
+	@signoff sim $(CONFIG) dc --samples 0 --at vdd=2.97,3.63 --out build/offset > build/offset.log; \
+	  status=$$?; grep "^dc " build/offset.log; exit $$status
 
 # f0 and Q error budget from the model at the three corners, outside CI
 budget: layout model

@@ -36,14 +36,14 @@ XMR start nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=
 XMI pbias start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim ladder
-* Every branch repeats one unit RU (res_high_po w=0.69 l=142, near 67 kohm),
+* Every branch repeats one unit RU (res_high_po w=0.69 l=135, near 64 kohm),
 * whose length sets the 5 uA unit current at the default code 0111.
 * Rescale the ladder by changing l on every XR line. One unit is 8 dg.
 * fixed G15, one unit
-XR1 ref vss vss sky130_fd_pr__res_high_po w=0.69 l=142
+XR1 ref vss vss sky130_fd_pr__res_high_po w=0.69 l=135
 
 * trim3, 8 dg, one unit
-XR5 ref tap3 vss sky130_fd_pr__res_high_po w=0.69 l=142
+XR5 ref tap3 vss sky130_fd_pr__res_high_po w=0.69 l=135
 * switch at vss, Ron near 400 ohm is under 1 % of one unit
 * Invert the pin because a high trim bit must open its branch.
 * The inverters carry no static current, so they stay small.
@@ -52,30 +52,30 @@ XMIP3 on3 trim3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 XMIN3 on3 trim3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim2, 4 dg, two units in series
-XR6 ref leg2_1 vss sky130_fd_pr__res_high_po w=0.69 l=142
-XR7 leg2_1 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=142
+XR6 ref leg2_1 vss sky130_fd_pr__res_high_po w=0.69 l=135
+XR7 leg2_1 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=135
 XMS2 tap2 on2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMIP2 on2 trim2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN2 on2 trim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim1, 2 dg, four units in series
-XR8 ref leg1_1 vss sky130_fd_pr__res_high_po w=0.69 l=142
-XR9 leg1_1 leg1_2 vss sky130_fd_pr__res_high_po w=0.69 l=142
-XR10 leg1_2 leg1_3 vss sky130_fd_pr__res_high_po w=0.69 l=142
-XR11 leg1_3 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=142
+XR8 ref leg1_1 vss sky130_fd_pr__res_high_po w=0.69 l=135
+XR9 leg1_1 leg1_2 vss sky130_fd_pr__res_high_po w=0.69 l=135
+XR10 leg1_2 leg1_3 vss sky130_fd_pr__res_high_po w=0.69 l=135
+XR11 leg1_3 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=135
 XMS1 tap1 on1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMIP1 on1 trim1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN1 on1 trim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim0, 1 dg, eight units in series
-XR12 ref leg0_1 vss sky130_fd_pr__res_high_po w=0.69 l=142
-XR13 leg0_1 leg0_2 vss sky130_fd_pr__res_high_po w=0.69 l=142
-XR14 leg0_2 leg0_3 vss sky130_fd_pr__res_high_po w=0.69 l=142
-XR15 leg0_3 leg0_4 vss sky130_fd_pr__res_high_po w=0.69 l=142
-XR16 leg0_4 leg0_5 vss sky130_fd_pr__res_high_po w=0.69 l=142
-XR17 leg0_5 leg0_6 vss sky130_fd_pr__res_high_po w=0.69 l=142
-XR18 leg0_6 leg0_7 vss sky130_fd_pr__res_high_po w=0.69 l=142
-XR19 leg0_7 tap0 vss sky130_fd_pr__res_high_po w=0.69 l=142
+XR12 ref leg0_1 vss sky130_fd_pr__res_high_po w=0.69 l=135
+XR13 leg0_1 leg0_2 vss sky130_fd_pr__res_high_po w=0.69 l=135
+XR14 leg0_2 leg0_3 vss sky130_fd_pr__res_high_po w=0.69 l=135
+XR15 leg0_3 leg0_4 vss sky130_fd_pr__res_high_po w=0.69 l=135
+XR16 leg0_4 leg0_5 vss sky130_fd_pr__res_high_po w=0.69 l=135
+XR17 leg0_5 leg0_6 vss sky130_fd_pr__res_high_po w=0.69 l=135
+XR18 leg0_6 leg0_7 vss sky130_fd_pr__res_high_po w=0.69 l=135
+XR19 leg0_7 tap0 vss sky130_fd_pr__res_high_po w=0.69 l=135
 XMS0 tap0 on0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMIP0 on0 trim0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN0 on0 trim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -240,3 +240,53 @@ The Verilog-A model, the model bench, its fits and the error budget were read by
      - cosmetic
      - Terms are 100 ln ratios, so they add and the residue holds only the interaction. i1 is left as it is, because it sets only the square law of X1 (about 0.6 %). The note now gives the codes at which e was measured.
      - pytest of the budget's split. ``make budget`` residues at most 0.3 %.
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The landed drawn core, model and datasheet were read as at a design review, CI was rerun on a clean clone, the main command and the documents' make targets were run on a fresh clone with an empty HOME, and the tran, step and start-up decks were rerun at slow_cold with every core device probed. The plan for the whole macro was then read by one fresh reviewer. Entries 31 to 36 come from the review of the landed design and entry 37 from the review of the macro plan. From here on the table names the row, bench or run that covers each entry, and the figures stand only in the datasheet's row table and the pages that the runs write.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 22 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The nbias master and the K devices were single gates of w 10, across the PDK's nMOS bin edge from the drawn N_A gates of w 5, and the pbias master and P_C were w 24 gates against the drawn P_B gates of w 12, so the drawn sources did not copy their masters and the systematic offset with the core extracted differed from the published schematic figure.
+     - a published figure untrue, the offset budget's matching fix not held in the layout
+     - The nbias master and the K devices are built from the N_A unit, and the pbias master, the PU mirror and P_C from the P_B unit, in the schematic and in the drawn bias and adder. The systematic offset is printed from the blocks' extraction at each corner and supply end.
+     - ``make offset`` in every CI run (dc bench, nominal sample, every block extracted), and the datasheet's section "DC output". LVS of the bias and adder configurations.
+   * - 32
+     - The loop was tuned to Q near 0.83, so the step overshot 9 to 10 % against the 4.3 % of a Butterworth pair, and the peaking row's margin went to it.
+     - the response is not the specified Butterworth
+     - C1 four units and C2 thirty (C2/C1 7.5), the adder mirror shortened to l 4 so that its lag on node C is smaller, which puts the model's dominant pair at Q 0.72 at tt. Project rows overshoot and trimmed_overshoot hold the step at every corner and at the trimmed supply and temperature ends.
+     - Rows overshoot and trimmed_overshoot, and the model bench's Q (full run). trimmed_overshoot is not met at fast_hot, -40 C: the fixed sensor share of X2 lifts Q where the trimmed bias current is lowest, and any share small enough to hold it pushes f0_drift past 15 % (design note "Overshoot at the trimmed fast_hot cold end", three recorded attempts).
+   * - 33
+     - ``make main`` and every bench target failed on a fresh clone, because the configuration loads the compiled model and those targets built only the layout.
+     - the README's first command failed for every new user
+     - The main and bench targets depend on the model, and ``.ci/run`` runs the README's main command on its clean checkout before the test command.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - 34
+     - Figures were copied into the README, the datasheet, the notes and this table, and went stale. The datasheet's row table and budget came in by ``include``, which a web view renders as nothing.
+     - a reader could not tell which figure is current
+     - The row table and the budget are generated into the datasheet itself between markers, and the README, the notes and this table name rows and runs rather than repeat their figures.
+     - pytest of the table and budget writers (markers found once and in order, page left unchanged on a bad run).
+   * - 35
+     - ``make crossings`` exited 0 when a crossing missed a figure or a bench failed.
+     - a long sweep's failures never showed as a failure
+     - The command exits non-zero after writing its table when anything is missed or failed.
+     - pytest of the crossings command on simulated runs (all met, a missed figure, a failed bench).
+   * - 36
+     - Two system-header test inputs included the PDK's models by an install path, and the layout picture fell back to one when ``PDK_ROOT`` was unset.
+     - hygiene, a test could pass on a header that another machine cannot read
+     - The test headers keep only the conditions that the code reads, and the picture script and the LEF script find the PDK through ``PDK_ROOT`` only and stop with an error without it.
+     - pytest of the header reader. Read, not simulated, for the scripts.
+   * - 37
+     - With the adder and buffer drawn, ``benches/dc.sp`` and the drift command would probe P_C, the feedback and output copies and the input copy inside flat extracted blocks, which is an ngspice error, and the model bench found the ladder unit by one exact device name that Magic writes differently.
+     - blocks offset_sigma, supply_current, f0_drift, headroom and the trimmed rows
+     - One-gate replicas of those devices join the core's, no bench reads a device inside a drawn block, and the model bench takes the ladder unit under the name and size that Magic writes for the single unit (design note "Ladder resistor unit").
+     - Rows headroom and trimmed_headroom, and the model bench, with every block extracted (full run). pytest checks each replica against a drawn gate of its block and the resistor probe on both netlist forms.

@@ -204,7 +204,7 @@ def mim_unit(shapes, plate, strap, hole):
 # res_high_po unit, as the kit's generator draws it
 LAYERS.update({"polyres": (66, 13), "rpm": (86, 20)})
 RES_WIDTH = 0.69
-RES_LENGTH = 142.0
+RES_LENGTH = 135.0
 RES_HEAD = 2.08
 RES_SLOT = 2.0
 RES_MCON_PITCH = 0.36

@@ -1,7 +1,7 @@
 Ladder resistor unit
 ====================
 
-Every strip of the bias block's trim ladder is one straight res_high_po unit of w 0.69 um and l 142 um, drawn by ``resistor()`` in ``layout/units.py`` as the PDK's Magic generator draws a 0.69 um device. The strip has no bend, so the drawn length is the schematic's.
+Every strip of the bias block's trim ladder is one straight res_high_po unit of w 0.69 um and l 135 um, drawn by ``resistor()`` in ``layout/units.py`` as the PDK's Magic generator draws a 0.69 um device. The strip has no bend, so the drawn length is the schematic's.
 
 Drawing
 -------
@@ -38,9 +38,9 @@ Extracted device
 
 Magic writes the unit as::
 
-    X0 a b vss sky130_fd_pr__res_high_po_0p69 l=142
+    X0 a b vss sky130_fd_pr__res_high_po_0p69 l=135
 
-It picks the fixed-width subcircuit of the 0.69 um bin and writes no ``w``. It reads the body as 0.08 um shorter at each end, where the head's poly meets the marker, and adds the 0.16 um back, so ``l`` equals the marker's length. In the PDK's combined library ``sky130_fd_pr__res_high_po_0p69`` calls ``sky130_fd_pr__res_high_po`` with w 0.69, so the extracted unit and the schematic's ``sky130_fd_pr__res_high_po w=0.69 l=142`` simulate alike (67.40 kohm each at tt, 27 C, in one ngspice operating point).
+It picks the fixed-width subcircuit of the 0.69 um bin and writes no ``w``. It reads the body as 0.08 um shorter at each end, where the head's poly meets the marker, and adds the 0.16 um back, so ``l`` equals the marker's length. In the PDK's combined library ``sky130_fd_pr__res_high_po_0p69`` calls ``sky130_fd_pr__res_high_po`` with w 0.69, so the extracted unit and the schematic's ``sky130_fd_pr__res_high_po w=0.69 l=135`` simulate alike (64.11 kohm each at tt, 27 C, in one ngspice operating point).
 
 A script that reads the ladder unit from the extracted bias netlist must therefore accept the name ``sky130_fd_pr__res_high_po_0p69`` and take w as 0.69 from that name. The 18 strips of the drawn ladder (16 units and 2 dummies) all appear in that form.
 
