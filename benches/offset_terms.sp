@@ -20,10 +20,10 @@ alter vpin dc = vpin_op
 op
 
 * device currents
-let i_ref = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
-let i_nbias = abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_g5v0d10v5[id])
-let i_na = abs(@m.xdut.xcore.xlossy.xmna1.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna2.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna3.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna4.msky130_fd_pr__nfet_g5v0d10v5[id])
-let i_pb = abs(@m.xdut.xcore.xlossless.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb3.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb4.msky130_fd_pr__pfet_g5v0d10v5[id])
+let i_ref = abs(@m.xdut.xbias.xmp2a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xbias.xmp2b.msky130_fd_pr__pfet_g5v0d10v5[id])
+let i_nbias = abs(@m.xdut.xbias.xm1a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xbias.xm1b.msky130_fd_pr__nfet_g5v0d10v5[id])
+let i_na = abs(@m.xdut.xcore.xlossy.xmna1a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna1b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna2a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna2b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna3a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna3b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna4a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna4b.msky130_fd_pr__nfet_g5v0d10v5[id])
+let i_pb = abs(@m.xdut.xcore.xlossless.xmpb1a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb1b.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb2a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb2b.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb3a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb3b.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb4a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb4b.msky130_fd_pr__pfet_g5v0d10v5[id])
 let i_sensor = abs(@m.xdut.xin.xmd.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_sensor_copy = abs(@m.xdut.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_a = abs(@m.xdut.xcore.xlossy.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id])
@@ -34,20 +34,20 @@ let i_b = abs(@m.xdut.xcore.xlossless.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id])
 let i_x2_copy = abs(@m.xdut.xcore.xlossless.xmpc.msky130_fd_pr__pfet_g5v0d10v5[id])
 let i_x2 = abs(@m.xdut.xcore.xlossless.xmnd.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_cancel = abs(@m.xdut.xcore.xlossless.xmnf.msky130_fd_pr__nfet_g5v0d10v5[id])
-let i_c = abs(@m.xdut.xadd.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id])
-let i_fb = abs(@m.xdut.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xadd.xmpf2.msky130_fd_pr__pfet_g5v0d10v5[id])
-let i_out = abs(@m.xdut.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xadd.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let i_c = abs(@m.xdut.xadd.xmpda.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xadd.xmpdb.msky130_fd_pr__pfet_g5v0d10v5[id])
+let i_fb = abs(@m.xdut.xadd.xmpf1a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xadd.xmpf1b.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xadd.xmpf2a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xadd.xmpf2b.msky130_fd_pr__pfet_g5v0d10v5[id])
+let i_out = abs(@m.xdut.xadd.xmpo1a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xadd.xmpo1b.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xadd.xmpo2a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xadd.xmpo2b.msky130_fd_pr__pfet_g5v0d10v5[id])
 * Vds of each copy over that of its diode or master
-let dv_nbias_mv = 1e3 * (abs(@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds]))
-let dv_na_mv = 1e3 * (abs(@m.xdut.xcore.xlossy.xmna1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds]))
-let dv_pb_mv = 1e3 * (abs(@m.xdut.xcore.xlossless.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds]))
+let dv_nbias_mv = 1e3 * (abs(@m.xdut.xbias.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmp2a.msky130_fd_pr__pfet_g5v0d10v5[vds]))
+let dv_na_mv = 1e3 * (abs(@m.xdut.xcore.xlossy.xmna1a.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xm1a.msky130_fd_pr__nfet_g5v0d10v5[vds]))
+let dv_pb_mv = 1e3 * (abs(@m.xdut.xcore.xlossless.xmpb1a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmp2a.msky130_fd_pr__pfet_g5v0d10v5[vds]))
 let dv_sensor_mv = 1e3 * (abs(@m.xdut.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xin.xmd.msky130_fd_pr__nfet_g5v0d10v5[vds]))
 let dv_x1_mv = 1e3 * (abs(@m.xdut.xcore.xlossy.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds]))
 let dv_b_mv = 1e3 * (abs(@m.xdut.xcore.xlossy.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vds]))
 let dv_x2_mv = 1e3 * (abs(@m.xdut.xcore.xlossless.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossless.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds]))
 let dv_cancel_mv = 1e3 * (abs(@m.xdut.xcore.xlossless.xmnf.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossless.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vds]))
-let dv_fb_mv = 1e3 * (abs(@m.xdut.xadd.xmpf1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xadd.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds]))
-let dv_out_mv = 1e3 * (abs(@m.xdut.xadd.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xadd.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds]))
+let dv_fb_mv = 1e3 * (abs(@m.xdut.xadd.xmpf1a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xadd.xmpda.msky130_fd_pr__pfet_g5v0d10v5[vds]))
+let dv_out_mv = 1e3 * (abs(@m.xdut.xadd.xmpo1a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xadd.xmpda.msky130_fd_pr__pfet_g5v0d10v5[vds]))
 
 * copy errors against the diode or master
 let e_nbias = i_nbias / i_ref - 1

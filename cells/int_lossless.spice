@@ -47,9 +47,13 @@ XMNF in x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25.5 l=12 ad=7.395 as=7.395 pd
 XMNO out x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25.5 l=12 ad=7.395 as=7.395 pd=51.58 ps=51.58
 
 * P_B bias source, four pbias units at 5 uA
-XMPB1 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMPB2 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMPB3 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMPB4 in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMPB1A in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPB1B in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPB2A in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPB2B in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPB3A in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPB3B in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPB4A in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPB4B in pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .ends int_lossless

@@ -19,15 +19,15 @@ REPLICAS = {
     "XHEAD_LOSSY_MPD": ("int_lossy", "XMPD"),
     "XHEAD_LOSSY_MPC": ("int_lossy", "XMPC"),
     "XHEAD_LOSSY_MNC": ("int_lossy", "XMNC"),
-    "XHEAD_LOSSY_MNA": ("int_lossy", "XMNA1"),
+    "XHEAD_LOSSY_MNA": ("int_lossy", "XMNA1A"),
     "XHEAD_LOSSLESS_MPC": ("int_lossless", "XMPC"),
     "XHEAD_LOSSLESS_MNF": ("int_lossless", "XMNF"),
     "XHEAD_LOSSLESS_MNO": ("int_lossless", "XMNO"),
-    "XHEAD_LOSSLESS_MPB": ("int_lossless", "XMPB1"),
+    "XHEAD_LOSSLESS_MPB": ("int_lossless", "XMPB1A"),
     "XHEAD_BUFFER_MC": ("input_buffer", "XMC"),
     "XHEAD_ADDER_MPC": ("out_adder", "XMPC1"),
-    "XHEAD_ADDER_MPF": ("out_adder", "XMPF1"),
-    "XHEAD_ADDER_MPO": ("out_adder", "XMPO1"),
+    "XHEAD_ADDER_MPF": ("out_adder", "XMPF1A"),
+    "XHEAD_ADDER_MPO": ("out_adder", "XMPO1A"),
 }
 DRAWN = ("biquad", "input_buffer", "out_adder")
 
