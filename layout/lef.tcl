@@ -36,6 +36,13 @@ if {[catch {
         fail "the ports of prism_biquad are '$ports'"
     }
 
+    # mark the supplies and the pin directions
+    foreach {name use class} {vdd power inout vss ground inout iin signal input iout signal output
+                              trim0 signal input trim1 signal input trim2 signal input trim3 signal input} {
+        port $name use $use
+        port $name class $class
+    }
+
     # write the abstract, every detail but the pins hidden under obstructions
     file mkdir build/lef
     lef write build/lef/prism_biquad.lef -hide
