@@ -107,26 +107,43 @@ def run_main(monkeypatch, tmp_path, **fault):
     monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
     monkeypatch.setattr(crossings, "read_toml", lambda path: crossings.tomllib.load(open(ROOT / path, "rb")))
     monkeypatch.setattr(crossings, "write_config", lambda path, corners, codes: None)
-    monkeypatch.setattr(sys, "argv", ["crossings.py", "--out", "out"])
+    page = tmp_path / "crossings.rst"
+    page.write_text(f"Crossings\n=========\n\n{crossings.BEGIN}\n{crossings.END}\n")
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--out", "out", "--page", "crossings.rst"])
     status = crossings.main()
     table = (tmp_path / "out" / "table.txt").read_text()
     print(table.splitlines()[-1])
-    return status, table
+    return status, table + page.read_text()
 
 
 def test_all_met_exits_zero(monkeypatch, tmp_path):
     status, table = run_main(monkeypatch, tmp_path)
     assert status == 0
-    assert table.splitlines()[-1] == "crossings: 0 crossing figures missed or failed"
+    assert "crossings: 0 crossing figures missed or failed" in table
+    assert "No crossing figure was missed and no bench failed." in table
+    assert "   * - ss_high_cold" in table
 
 
 def test_missed_figure_exits_non_zero_after_the_table(monkeypatch, tmp_path):
     status, table = run_main(monkeypatch, tmp_path, missed_figure=("ac", "peaking_db", 2.0))
     assert status == 1
     assert "missed: ss_high_cold: peaking ac.peaking_db = 2" in table
+    assert "- missed: ss_high_cold: peaking ac.peaking_db = 2" in table
 
 
 def test_failed_bench_exits_non_zero(monkeypatch, tmp_path):
     status, table = run_main(monkeypatch, tmp_path, failed_bench="bias")
     assert status == 1
     assert "bias failed: ngspice failed" in table
+
+
+def test_written_configuration_lists_every_drawn_block(tmp_path):
+    limits = crossings.read_toml(crossings.LIMITS)
+    path = tmp_path / "xing.toml"
+    crossings.write_config(path, limits["corner"], {"tt": 7})
+    written = crossings.tomllib.loads(path.read_text())
+    cells = {cell["name"]: cell for cell in written["cell"]}
+    print(f"crossings: cells {sorted(cells)}")
+    assert sorted(cells) == ["bias_cgm", "biquad", "input_buffer", "out_adder"]
+    assert all(cell["layout"].startswith("build/gds/") for cell in cells.values())
+    assert written["corner"][0]["params"] == {"trim_code": 7}
