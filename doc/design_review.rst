@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading, and a second set of cases was read against the plan and the specification later. The trim and adder change that followed the first simulations was reviewed again by one fresh reviewer, by reading only. Each finding below has its failing case, its severity, the fix (or the reason for none) and the bench, row or run of this project that covers it. The figures of entries 1 to 14 come from the schematic as it stood when each entry was written, before the core was drawn and resized. Entries 15 to 24 say for each figure whether it comes from the schematic or the extracted core. Figures marked "full run" come from ``signoff run signoff/prism_biquad.toml`` as started by ``make test``; those marked "hand run" come from the single command given with them.
+The plan was reviewed before design by reading, and a second set of cases was read against the plan and the specification later. The trim and adder change that followed the first simulations was reviewed again by one fresh reviewer, by reading only. Each finding below has its failing case, its severity, the fix (or the reason for none) and the rows, benches and runs of this project that cover it. The figures in the columns "Failing case" and "Fix" describe the design as it stood when each entry was written. Those of entries 1 to 14 come from the schematic, before the core was drawn and resized, and later entries name the source of a figure where it matters. The column "Covered by" names the rows, benches and runs only. Their current figures are in the datasheet's row table and in the pages that the runs write.
 
 Plan review
 -----------
@@ -19,37 +19,37 @@ Plan review
      - Mirror-node poles near 10 f0 at tt (4 to 6 ns a gate at A, B, C) make the loop peak up to 1.15 dB at slow_cold and move the -3 dB frequency 10 % from 1/sqrt(t1 t2).
      - blocks model_f0, risks peaking
      - Loop designed loaded. C1 and C2 set from an ac run of the whole filter. f0 is the -3 dB frequency in every bench.
-     - ac bench at every corner (full run, default code): f0 1010 kHz and peaking 0.29 dB at tt, 884 kHz and 0.29 dB at slow_cold, 1160 kHz and 0.33 dB at fast_hot. Mismatch peaking at most 0.32 dB. step at most 1.34 us. The model, which carries the lags at A, B and C from the block runs, meets model_f0 at +0.63 %, +0.55 % and +0.75 % (full run, core extracted).
+     - Rows peaking, peaking_mismatch and stability (ac and step benches at every corner, default code). Row model_f0, whose model carries the lags at A, B and C from the block runs.
    * - 2
      - At ff, res low, 125 C the N_C sink on ``iout`` leaves saturation, and at 2.97 V node A sits at N_A's Vdsat.
      - misses dc_gain and function_corners
      - N_C removed. P_C sources into the adder diode. Bias sources and pMOS mirrors at Vov at most 0.5 V at tt and default code.
-     - dc bench vds - vdsat, hand run ``signoff sim signoff/prism_biquad.toml dc --corner C --at vdd=2.97``. fast_hot, 2.97 V: N_A 0.74 V, P_B 0.88 V, P_C 0.69 V, signal copies at least 0.75 V. slow_cold, 2.97 V: N_A 1.27 V, P_B 1.24 V, P_C 1.32 V, copies at least 1.14 V. Rows headroom (0.72 V worst, full run) and trimmed_headroom (0.60 V at slow_cold, 125 C, 2.97 V, full run).
+     - Rows headroom and trimmed_headroom (vds - vdsat in the dc bench and the drift command at every corner and supply end), and rows dc_gain and function_corners.
    * - 3
      - Both copies of the cancellation loop sit at larger Vds than their diodes, so e is negative, and int_lossless alone has no defined bias.
      - blocks model_f0, margin risk on dc_gain
      - e expected at 0 to -2 %, gain centred with that sign. The int_lossless bench is to hold I(X2) with a DC servo.
-     - Operating point at tt (hand run of the whole filter): the loss-cancelling copy carries 0.86 % more than the B diode in DC. The core bench, which replaces the servo by a proportional hold (entry 19), measures the small-signal e at +0.53 to +0.81 % at the three corners and +0.12 to +0.94 % over 30 mismatch samples (rows loss_residue and loss_residue_mismatch, full run, core extracted), so the plan's sign was wrong (design note "Residual loss of the lossless integrator is positive"). Row dc_gain, -0.57 dB worst (full run).
+     - Rows loss_residue and loss_residue_mismatch (core bench, which replaces the servo by a proportional hold, entry 19) and row dc_gain. The core bench found the opposite sign to the plan's (design note "Residual loss of the lossless integrator is positive").
    * - 4
      - With the start-up branch missing, the filter still passes about 9.8 uA, so an output-current row cannot see a dead bias.
      - the row proved nothing
      - The startup row reads the reference against a kicked second ramp. The other decks stop with an error when the reference node reads under 5 mV.
-     - startup bench, 100 % at every corner (full run). The bias block alone without its start-up branch read 1.7 to 4.1 nV on the first ramp (hand run of the bias block bench). The planted fault that wires the injector's drain to ref is caught by the startup row at every corner (faults check, full run).
+     - Row startup (startup bench at every corner). The planted fault that wires the injector's drain to ref must fail that row (faults check of ``signoff run``).
    * - 5
      - The trim span was sized in R, and f0 moves less than 1/R, so the fast corner could not be trimmed to 1 MHz.
      - margin risk on f0_trimmed
      - Ladder sized in f0 terms from the whole filter's f0 against the code (see the design note "Trim span short at the low-f0 end").
-     - trim bench (full run): picked codes 7 at tt, 2 at slow_cold and 11 at fast_hot, none an end code. f0 error 0.96 %, 1.87 % and 2.81 %.
+     - Rows f0_trimmed, trim_span_up and trim_span_down (trim bench at every corner). The trim bench's log gives the picked code at each corner.
    * - 6
      - The bias masters add about 95 nA to the offset, so a 30-sample sigma can read near 290 nA.
      - margin risk on offset_sigma
      - Masters built from the same unit devices as the sources.
-     - dc bench over 30 mismatch samples: 229 nA sigma (full run).
+     - Row offset_sigma (dc bench over 30 mismatch samples).
    * - 7
      - A trim sweep by ``alterparam`` and ``reset`` re-reads the PDK for every code, about 40 minutes of CPU.
      - CI time
      - One ngspice session a corner steps the trim-pin sources with ``alter``.
-     - trim bench log: 0.8 to 1.0 s for the 16 codes at each corner. The whole ``signoff run`` took 26 s of wall time on 8 cores (full run).
+     - The trim bench's log, which times the 16 codes at each corner, and the wall time of ``make test`` in CI.
 
 Second reading of the plan
 --------------------------
@@ -67,12 +67,12 @@ Second reading of the plan
      - Gain, THD, peaking, headroom and settling were run at the default code only, while a slow part is used near code 0 and a fast part near code 15. The tightest headroom moves to slow process, 125 C, 2.97 V at the picked code.
      - a trimmed part could fail with every row met
      - The drift command picks the code at 27 C and 3.3 V for each corner, then runs the ac sweep, the operating point, the tone and the step at that code at the corner's supply and temperature ends.
-     - Rows trimmed_dc_gain (-0.62 dB), trimmed_peaking (0.60 dB), trimmed_gain (-0.61 dB), trimmed_thd (-42.9 dB), trimmed_stability (1.43 us) and trimmed_headroom (0.60 V at slow_cold, 125 C, 2.97 V), full run. The model bench uses the picked code too (full run).
+     - Rows trimmed_dc_gain, trimmed_peaking, trimmed_gain, trimmed_thd, trimmed_stability, trimmed_headroom and trimmed_overshoot (drift command). The model bench uses the picked code too.
    * - 9
      - No figure held the trim span or the largest step between codes, so a ladder short of its span or with a wide step passed every row.
      - a mistrimmed part could pass
      - The trim bench reports f0 at codes 0 and 15 over the default code and the largest adjacent step.
-     - Rows trim_span_up (1.339 worst) and trim_span_down (0.659 worst) are met. Row trim_step reads 7.22 % at fast_hot against 6 % and is listed as open after three attempts (design note "Trim step above 6 %"), full run.
+     - Rows trim_span_up, trim_span_down and trim_step (trim bench). trim_step is out of reach after three recorded attempts and listed as open (design note "Trim step above 6 %").
 
 Review of the trim and adder change
 -----------------------------------
@@ -92,22 +92,22 @@ The change makes the output adder 1:2 (diode at 5 uA, P_C at 20 uA, C2 doubled),
      - A 4-bit ladder linear in G cannot hold a 6 % step with the span at every corner. With G15 at 10 dg the estimate is 5.6 % at tt and about 6.2 % at fast_hot, with no span margin left.
      - blocks trim_step
      - None within a 4-bit ladder of this form. The row stays open with its best figure, and f0_trimmed still holds.
-     - trim bench, trim_step 7.22 % (full run), design note "Trim step above 6 %".
+     - Row trim_step (trim bench), design note "Trim step above 6 %".
    * - 11
      - The adder copies have a ratio of 2, so noise injected at node C (P_C, the adder diode, the int_lossless output copy) reaches ``iout`` with k_o squared in power, about 1.5 nA rms more than a 1:1 adder by the reviewer's hand estimate.
      - margin risk on the noise stretch row
      - Kept. The 1:2 adder gives the span margin at slow_cold (1.339 against 1.307 with a 1:1 adder and a conductance ladder) and halves the tone swing in X2. The noise cost is not split further. The datasheet gives the noise density and its total.
-     - noise bench, 13.0 nA at tt against the 12 nA stretch limit (full run), listed as open.
+     - Row noise (stretch), noise bench at tt, listed as open.
    * - 12
      - The dead-bias guard at 0.05 V sat about 10 mV above the live code-15 reference at -40 C, so one low code could abort the whole drift bench at a corner.
      - margin risk on every drift row
      - The guard is 5 mV in every deck and in the trim command. A dead bias reads a few nV.
-     - drift bench at every corner and end (full run).
+     - Row f0_drift and the trimmed rows (drift bench at every corner and end).
    * - 13
      - The 5 uA adder diode drives four copy units and four P_C drains, so the node-C pole falls near 6 MHz and does not track the bias. Q rises at fast_hot.
      - margin risk on peaking
      - Kept, checked at the picked code at every corner and end.
-     - trimmed_peaking 0.60 dB at fast_hot, -40 C, 3.63 V, and peaking 0.33 dB at fast_hot (full run).
+     - Rows peaking, trimmed_peaking, overshoot and trimmed_overshoot (design note "Overshoot at the trimmed fast_hot cold end").
    * - 14
      - The architecture's DC plan, trim ladder, default code and pole figures no longer match the design.
      - cosmetic
@@ -134,42 +134,42 @@ The landed first circuit was read as at a design review and its benches were run
      - The systematic output offset is several times the sigma limit and follows the supply, because the nMOS copies and sinks at the pMOS-diode nodes (A, B, C) and the pMOS copies into the nMOS-diode nodes (X1, X2, ``iout``) sit at a Vds that follows vdd while their diodes do not.
      - no row (the specification bounds only the sigma), seen by a user as DC error
      - None in the circuit. Reported at each corner and supply end and explained in the design note "Systematic output offset".
-     - ``make crossings`` (schematic): +361 nA at tt and 2.97 V, +1117 nA at 3.63 V, 1.0 to 1.6 uA per volt over the three corners, in "Crossings of the corners" and the design note. The full run (extracted core) reads +632 nA at tt and 3.3 V.
+     - ``make offset`` in every CI run (dc bench, nominal sample, every corner and supply end), and ``make crossings`` with its terms on the schematic (page "Crossings of the corners").
    * - 16
      - The 200 kohm sensor resistance against the input diode's 1/gm takes 0.3 to 0.5 dB of the DC gain band, so the trimmed slow part at 125 C and 2.97 V reads close to -0.8 dB.
      - margin risk on dc_gain and function_corners after extraction
      - None. Raising the input diode's gm is the lever if a row moves.
-     - Rows dc_gain (-0.57 dB at fast_hot, 125 C, 2.97 V) and trimmed_dc_gain (-0.61 dB at slow_cold, 125 C, 2.97 V), full run with the core extracted.
+     - Rows dc_gain, trimmed_dc_gain and function_corners.
    * - 17
      - Drift had 1.3 % of margin on the schematic (slow_cold, 125 C, 2.97 V).
      - margin risk on f0_drift, judged on the extracted core
      - Judged on the extracted core. A miss is mended in the circuit or the layout.
-     - Row f0_drift, -12.6 % at slow_cold, 125 C, 2.97 V, full run with the core extracted (-12.8 % on the schematic, hand run ``signoff sim signoff/prism_biquad.toml drift --schematic``).
+     - Row f0_drift (drift command at every corner and end), and the drift split in the datasheet's section "Error budget" (``make budget``).
    * - 18
      - The dc bench and the drift command read vds and vdsat of core devices through device probes, which are ngspice errors on the flat, renumbered extracted core, and the command decks included the schematic core beside the extracted one.
      - blocks f0_drift, offset_sigma, supply_current and every trimmed row
      - Benches see the core through its nets. Core headroom comes from replicas of the core devices held by ideal voltage copies at the voltages of their nets. The trim and drift decks include the sources, the load and ``prism_biquad.spice`` only.
-     - Rows headroom (0.73 V) and trimmed_headroom (0.58 V), full run with the core extracted. The trim command's log names the core it simulates ("flat biquad of 139 devices and 31 capacitors, as extracted"). pytest checks each replica's size against its cell and that no deck includes a block that its configuration lists.
+     - Rows headroom and trimmed_headroom. The trim command's log names the core it simulates and whether it is extracted. pytest checks each replica's size against its cell and that no deck includes a block that its configuration lists.
    * - 19
      - int_lossless alone has a right-half-plane pole when e < 0, so no integrating servo can hold it, and the extracted core's inner nets can be probed but not driven.
      - blocks model_f0
      - The core is to be characterised at its ports with a proportional current feedback of known gain.
-     - The model bench holds the core with a gain of 0.2 and fits t1, t2, e and the lag at B from its response with the feedback removed (pytest of the fit on known responses). Rows model_f0 (+0.75 % worst) and model_core_fit (1.53 % worst), full run, core extracted.
+     - The model bench holds the core with a gain of 0.2 and fits t1, t2, e and the lag at B from its response with the feedback removed (pytest of the fit on known responses). Rows model_f0 and model_core_fit.
    * - 20
      - With t1 = C1/gm1 and t2 = C2/gm2 no parameter group of the model carries R or C alone, and the fixed sensor share of X2 falls in no group.
      - blocks the error budget
      - The model is to take C1, C2, gm1 and gm2 apart, C from the MIM units at the corner, with a bias-share term and a printed residue.
-     - The budget in the datasheet's section "Error budget" (``make budget``): untrimmed slow_cold f0 splits into R -9.1, C -11.7, mirror +0.8, bias share +5.7 and loss 0.0 (100 ln ratio, in %) with a residue of +0.3.
+     - The budget in the datasheet's section "Error budget" (``make budget``), which gives each group's term and the residue at every corner and drift end.
    * - 21
      - Rows of one-gate fingers end on a drain, so an end dummy is not shorted and netgen reports extra devices. ABCCBA cannot be drawn with one-gate fingers.
      - blocks the core's LVS
      - Rows of two-gate units (source, gate, drain, gate, source) with the sources on the rail, so every row ends on the rail and each end dummy is wholly on it. Dummy MIM units have both plates on vss.
-     - ``signoff run signoff/prism_biquad_core.toml`` (full run): LVS matches 52 devices and 6 ports, zero DRC errors in both decks. The planted layout fault (a sixth C1 unit) fails LVS.
+     - ``signoff run signoff/prism_biquad_core.toml`` (DRC in both decks and LVS). Its planted layout fault layout_c1_extra_unit, an extra C1 unit, must fail LVS.
    * - 22
      - A linear model shows no distortion, so the linearity records sent to the model would be false.
      - a false record
      - Each state diode is to follow its square law in the model, with the model's THD printed beside the tran bench's.
-     - The model bench prints the model's THD of the 5 uA, 100 kHz tone beside the transistor filter's at every corner: -44.3 against -43.9 dB at tt, -45.0 against -44.5 dB at slow_cold, -43.4 against -43.0 dB at fast_hot (full run, core extracted).
+     - The model bench, which prints the model's THD of the 5 uA, 100 kHz tone beside the transistor filter's at every corner.
 
 Review of the drawn core and the resizing
 -----------------------------------------
@@ -189,12 +189,12 @@ The drawn core, the MIM units, the resizing for the offset sigma and the benches
      - The headroom replicas had the schematic's widths (10 to 49.5 um), while the extracted core is built of single gates of 5 to 12.375 um. The PDK bins its g5v0d10v5 models by width and scales each device's corner threshold shift with 1/w, so a replica read a device that the core does not contain (about 0.7 mV of threshold at ss, by hand).
      - a weak check
      - Each replica is one gate of its core device as drawn.
-     - pytest checks that each replica's size is a gate of the layout script's rows and a whole part of its cell's device. Rows headroom and trimmed_headroom, full run with the core extracted.
+     - pytest checks that each replica's size is a gate of the layout script's rows and a whole part of its cell's device. Rows headroom and trimmed_headroom.
    * - 24
      - With the core's wire loads removed for LVS, the crossings ran on a schematic core with no load on B, X1 or X2, where the extraction shows about 113 fF on B alone, so their peaking read low (0.34 dB on the schematic against 0.39 dB extracted at fast_hot).
      - a weak check on the crossings record
      - ``make crossings`` runs its bias, ac, dc and trim benches with the core extracted. Only the systematic offset and its terms stay on the schematic, because the term deck probes core devices and a DC current does not see wire capacitance.
-     - ``make crossings``, page "Crossings of the corners": peaking at most 0.62 dB (ss_low_cold), core extracted.
+     - ``make crossings``, page "Crossings of the corners".
 
 Review of the model and its bench
 ---------------------------------
@@ -214,37 +214,37 @@ The Verilog-A model, the model bench, its fits and the error budget were read by
      - Node C carries a pole-zero pair from the coupling of the P_C drains into the adder bench's bias line (its capacitance reads 0.78 pF at 10 kHz and 0.54 pF at 1 MHz), which the one-pole fit of k_f folds into one lag. The reviewer's rebuild of the filter from the unfitted block responses (schematic run) lands within 0.3 % of the transistor f0, so the fit causes most of the model's f0 error.
      - margin risk on model_f0
      - Bias lines copied ideally from the in-circuit filter were tried and moved the model's f0 error at tt from +0.63 % to +1.79 % (hand runs, fit band to 2 MHz), because the filter's own bias line does couple. Each bench keeps its own bias cell. The pair stays folded into one lag, listed in the datasheet's "What is not covered".
-     - Row model_f0: +0.63 %, +0.55 % and +0.75 % (full run, core extracted).
+     - Row model_f0.
    * - 26
      - The core fit depends on its band. Taking fmax from 0.3 to 3 MHz moved the model's f0 by 1.5 %, and the fit's worst error (3.3 % at a 3 MHz band edge) had no limit.
      - margin risk on model_f0
-     - The fit ends at 2 MHz, and the project row model_core_fit holds its worst error to 3 %. With the band ending at 1, 2 or 3 MHz the model's f0 at tt reads 1009.8, 1013.7 and 1015.9 kHz against 1007.4 kHz on transistors (refits of the full run's tt data).
-     - Row model_core_fit: 1.11 %, 0.80 % and 1.53 % (full run, core extracted).
+     - The fit ends at 2 MHz, and the project row model_core_fit holds its worst error to 3 %. With the band ending at 1, 2 or 3 MHz the model's f0 at tt read 1009.8, 1013.7 and 1015.9 kHz against 1007.4 kHz on transistors (refits of the tt data of the full run at the time).
+     - Rows model_core_fit and model_f0.
    * - 27
      - In the mismatch run the bench's core and the in-circuit filter are separate samples, so the proportional feedback holds I(X2) only within -5 to +8 % of the in-circuit filter's current, and the row reads a core of its own rather than the filter's.
      - weak check
      - None. e moves by about 0.016 % for each % of I(X2) (reviewer's regression), under 0.2 % over that range. The core bench prints the hold beside e.
-     - Row loss_residue_mismatch: +0.12 to +0.94 % (full run, core extracted).
+     - Row loss_residue_mismatch (core bench over 30 mismatch samples).
    * - 28
      - The planted loss fault takes e to about 50 %, so it shows that the row catches a gross slip and not that it resolves e near 3 %. A circuit fault moves the model and the transistors together, so model_f0 cannot catch one.
      - weak check
      - The fault stays, because one unit of a two-unit copy is the smallest slip that the layout's unit rows allow. The fit's resolution is held by pytest on known responses (e to 1e-6). A second planted fault leaves the node-C lag out of the model and is aimed at model_f0.
-     - Faults check (full run): loss_copy_half caught by loss_residue (50.4 to 50.7 %), model_node_c_lag_missing caught by model_f0 (-6.4 to -7.0 %).
+     - Faults check of ``signoff run``: loss_copy_half must fail loss_residue, and model_node_c_lag_missing must fail model_f0. pytest of the core fit on known responses.
    * - 29
      - The drift budget split only each corner's own end, so the worst drift row (slow_cold, 125 C, 2.97 V) was never split.
      - weak check
      - The model bench characterises the four supply and temperature ends at each corner, and the budget splits all twelve.
-     - ``make budget``: slow_cold, 125 C, 2.97 V reads -12.25 % on the model against -12.57 % for the transistor filter in the drift bench (full run).
+     - The drift split of ``make budget`` in the datasheet's section "Error budget", read beside row f0_drift.
    * - 30
      - The residue was the total less the sum of percentage terms, which is mostly product arithmetic. i1 comes from a DC balance that uses the small-signal e. The loss-residue note claimed a sign at every code.
      - cosmetic
      - Terms are 100 ln ratios, so they add and the residue holds only the interaction. i1 is left as it is, because it sets only the square law of X1 (about 0.6 %). The note now gives the codes at which e was measured.
-     - pytest of the budget's split. ``make budget`` residues at most 0.3 %.
+     - pytest of the budget's split, and the column "residue" of the budget that ``make budget`` writes.
 
 Review of the drawn core, the model and the datasheet
 -----------------------------------------------------
 
-The landed drawn core, model and datasheet were read as at a design review, CI was rerun on a clean clone, the main command and the documents' make targets were run on a fresh clone with an empty HOME, and the tran, step and start-up decks were rerun at slow_cold with every core device probed. The plan for the whole macro was then read by one fresh reviewer. Entries 31 to 36 come from the review of the landed design and entry 37 from the review of the macro plan. From here on the table names the row, bench or run that covers each entry, and the figures stand only in the datasheet's row table and the pages that the runs write.
+The landed drawn core, model and datasheet were read as at a design review, CI was rerun on a clean clone, the main command and the documents' make targets were run on a fresh clone with an empty HOME, and the tran, step and start-up decks were rerun at slow_cold with every core device probed. The plans for the whole macro and for the fourth-order mode were then read by one fresh reviewer. Entries 31 to 36 come from the review of the landed design, entry 37 from the review of the macro plan, and entries 38 to 41 from the review of the fourth-order plan, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -290,3 +290,68 @@ The landed drawn core, model and datasheet were read as at a design review, CI w
      - blocks offset_sigma, supply_current, f0_drift, headroom and the trimmed rows
      - One-gate replicas of those devices join the core's, no bench reads a device inside a drawn block, and the model bench takes the ladder unit under the name and size that Magic writes for the single unit (design note "Ladder resistor unit").
      - Rows headroom and trimmed_headroom, and the model bench, with every block extracted (full run). pytest checks each replica against a drawn gate of its block and the resistor probe on both netlist forms.
+   * - 38
+     - In second-order mode an unbiased lossless integrator of the second section would hold its own current for hundreds of microseconds through its loss-cancelling loop, and reach the output.
+     - fails the second-order mode and the mode change
+     - Steer with series pMOS switches, turn every source of the second section off and clamp its states to vss. The mode-change bench prints the reference and the first section's X2 beside ``iout``.
+     - Not built yet (the fourth-order cascade stands in the pending list).
+   * - 39
+     - Gating the second section's sources on the first section's bias lines would share their charge and kick the first section and its reference on every toggle.
+     - the first section would not stay untouched
+     - The second section has its own bias lines with diode masters fed by unit copies of the reference.
+     - Not built yet.
+   * - 40
+     - Two equal sections make the same H2 with nearly the same phase, so their harmonics add in amplitude and the cascade misses the THD limit at slow_cold.
+     - misses the cascade's THD row
+     - The second section runs its X2 at twice the current.
+     - Not built yet.
+   * - 41
+     - The second cutoff is not a count of units, because the fixed gate loads and node lags do not scale, so proportional counts miss the ratio and let Q fall at the low codes.
+     - fails the ratio row at codes 2 and 3
+     - Each code's counts are picked from an ac run of the second section with its real loads, and rows hold the ratio and Q at every code.
+     - Not built yet.
+
+Review of the drawn blocks and the macro
+----------------------------------------
+
+The drawn bias, buffer, adder and macro, the bias masters and P_C built from the core's units, the Q retune and the shorter adder mirror, the wire-load file, the replicas and the overshoot rows were read by one fresh reviewer, by reading only, with the extracted netlists and run logs of this change and the PDK's model cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 22 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - Shortening the adder mirror from l 6 to l 4 cuts the area of the feedback and output copies by more than half, and their mismatch reaches the output directly. By hand the output offset sigma rises by about 16 nA, and no offset run had been made since the change.
+     - margin risk on offset_sigma
+     - None in the circuit. The dc bench over 30 mismatch samples was run with every block extracted.
+     - Row offset_sigma (full run).
+   * - 43
+     - The schematics still listed N_A as w 10 gates, P_B as w 24 and the adder copies as w 5.66, in other model bins than their masters and than the drawn gates of w 5, 12 and 2.83, so every run with a block as schematic copied its master with a bin error, and LVS could not see it because it merges parallel devices.
+     - weak check on every schematic run
+     - N_A, P_B and the adder's diode and copies are written gate by gate as drawn.
+     - pytest checks each replica against its cell's gate. The buffer, adder and core configurations, whose other blocks run as schematics.
+   * - 44
+     - The datasheet's row table, model table, captions and DC output section predated the retune and the drawn blocks, and the missed trimmed_overshoot row's figure stood in no committed page.
+     - published figures untrue
+     - ``make datasheet`` after the final full run writes the row table, with every row, and the plots. The hand-written sections name their run.
+     - The datasheet's section "Figures over the corners".
+   * - 45
+     - The bias block's own start-up bench loaded nbias and pbias with 20 fF each, about a fifth of the gate load of the sources that they drive in the filter.
+     - weak check
+     - The bench loads each bias line with the gates of the sources that it drives, as units of N_A, P_B and P_C, beside the wire estimate.
+     - Row bias_startup.
+   * - 46
+     - The LEF abstract gave vdd and vss no USE and no pin a DIRECTION, so a power-grid tool would not take the supplies as such.
+     - hygiene
+     - The LEF script marks vdd as power, vss as ground and every pin's direction before writing.
+     - The macro configuration's LEF check (read, since it does not judge USE).
+   * - 47
+     - The start-up fault patched the bias schematic only, against context that had moved. The reviewer found the stale patch, and the faults check of the models configuration then showed it no longer caught, because the drawn bias and not its schematic runs there.
+     - a planted fault that proved nothing
+     - The start-up fault now ties the pull-up gates to vdd in the schematic and the layout alike.
+     - Faults check of the models configuration (startup_pullup_gates_vdd caught by row startup).

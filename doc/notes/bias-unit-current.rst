@@ -11,4 +11,4 @@ The four M2 devices sit with their sources at ``ref``, about 0.2 V above their b
 Fix
 ---
 
-The unit resistor length was set from a sweep of the bias block in simulation, not from the hand estimate. After the ladder was reshaped as a conductance ladder, the unit is res_high_po w=0.69 l=142 (about 67 kohm), and the unit current is 5.3 uA at tt, 27 C, with the default code.
+The unit resistor length was set from a sweep of the bias block in simulation, not from the hand estimate. The ladder has since been reshaped as a conductance ladder and recentred, and its unit length sets the 5 uA unit current at the default code (design note "Ladder resistor unit").

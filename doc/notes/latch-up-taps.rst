@@ -1,7 +1,7 @@
 Latch-up errors with taps only in the rings
 ===========================================
 
-The first transistor rows had their substrate and well taps only in the tap rings around each block. Magic's full rules reported 22 LU.3 and 15 LU.2 errors, because the middle of the long rows (N_A and P_B are about 245 um and 197 um long) lay more than 15 um from a tap. The PDK's KLayout deck does not check these rules.
+The first transistor rows had their substrate and well taps only in the tap rings around each block. Magic's full rules reported 22 LU.3 and 15 LU.2 errors, because the middle of the long rows (N_A and P_B were about 245 um and 197 um long) lay more than 15 um from a tap. The PDK's KLayout deck does not check these rules.
 
 Cause
 -----

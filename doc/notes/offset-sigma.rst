@@ -68,4 +68,4 @@ Fix
      - w=24 l=4
      - w=30 l=5
 
-The pMOS pairs, the int_lossless nMOS and the input mirror keep their W/L, so their Vov and headroom stay as they were. The int_lossy nMOS pair is wider than its W/L would keep, because its larger gate capacitance raised the loaded Q, and its gm sets t1. The MIM unit went from 28.2 um to 28.0 um to bring f0 back. With the core extracted at tt, f0 is 1008 kHz and peaking 0.31 dB (``signoff sim signoff/prism_biquad.toml ac --corner tt``), and the 300-sample dc run gives 229 nA. The row's 30 samples read 204 nA in the whole run of ``make test``.
+The pMOS pairs, the int_lossless nMOS and the input mirror keep their W/L, so their Vov and headroom stay as they were. The int_lossy nMOS pair is wider than its W/L would keep, because its larger gate capacitance raised the loaded Q, and its gm sets t1. The MIM unit went from 28.2 um to 28.0 um to bring f0 back. After the resizing, the extracted core read f0 1008 kHz and peaking 0.31 dB at tt (``signoff sim signoff/prism_biquad.toml ac --corner tt``), and the 300-sample dc run gave 229 nA. The datasheet's row table gives the current figure of row offset_sigma.

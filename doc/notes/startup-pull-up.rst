@@ -11,4 +11,4 @@ Cause
 Fix
 ---
 
-Three such devices are placed in series. The branch draws 0.52 uA after start-up at tt, and the bias still starts on the first ramp at tt, slow_cold and fast_hot for codes 0, 7 and 15.
+Three such devices are placed in series. On the schematic of the bias at that time, the branch drew 0.52 uA after start-up at tt, and the bias still started on the first ramp at tt, slow_cold and fast_hot for codes 0, 7 and 15. The row startup covers the start of the whole filter at every corner.

@@ -1,6 +1,8 @@
 # prism-biquad
 
-prism-biquad is a second-order, 1 MHz Butterworth current-mode low-pass filter for the current-output sensor channel of an automotive sensor-interface chip, in SKY130. It takes a sensor current biased at 10 uA with up to 5 uA peak of signal at `iin` and delivers the filtered current at `iout` into the diode-connected nMOS input of the next stage. Two Type-II lossless current-mirror integrators on g5v0d10v5 devices are closed into a biquad by negative current feedback, and a constant-gm bias with a 4-bit resistor trim sets the cutoff. The biquad core is drawn, and every row is judged with it extracted. A Verilog-A model, whose parameters come from block runs at each corner, stands in for the filter in long system records. It runs from 2.97 to 3.63 V and from -40 to 125 C. The datasheet is `doc/datasheet.rst`.
+prism-biquad is a second-order, 1 MHz Butterworth current-mode low-pass filter for the current-output sensor channel of an automotive sensor-interface chip, in SKY130. It takes a sensor current biased at 10 uA with up to 5 uA peak of signal at `iin` and delivers the filtered current at `iout` into the diode-connected nMOS input of the next stage. A lossy current-mirror integrator and a Type-II lossless one, both on g5v0d10v5 devices, are closed into a biquad by negative current feedback, and a constant-gm bias with a 4-bit resistor trim sets the cutoff. It runs from 2.97 to 3.63 V and from -40 to 125 C.
+
+Every block is drawn, and the whole filter is one macro with a LEF abstract. Every row of the specification is judged with all four blocks extracted from their layouts. A Verilog-A model, whose parameters come from block runs at each corner, stands in for the filter in long system records. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -20,106 +22,102 @@ prism-biquad is a second-order, 1 MHz Butterworth current-mode low-pass filter f
 
 | block | ports | contents |
 |---|---|---|
-| `bias_cgm` | vdd vss trim0 trim1 trim2 trim3 nbias pbias | nMOS beta multiplier (K = 4) on a res_high_po conductance ladder, start-up branch, the nbias and pbias diode masters |
+| `bias_cgm` | vdd vss trim0 trim1 trim2 trim3 nbias pbias | nMOS beta multiplier (K = 4) on a res_high_po conductance ladder, start-up branch, the nbias and pbias diode masters built from the N_A and P_B units |
 | `input_buffer` | vss iin out | nMOS mirror 1:1, sinks the sensor current from node A |
 | `int_lossy` | vdd vss in out nbias | pMOS diode at A, copy into the nMOS state diode X1 with C1, copy out, N_A sink (20 uA) |
 | `int_lossless` | vdd vss in out pbias | the same pair with C2 at X2, the loss-cancelling copy of X2 into B, P_B source (20 uA) |
 | `out_adder` | vdd vss in fb out pbias | pMOS diode at C (5 uA), P_C source (20 uA), copies of ratio 2 to node A and to `iout` |
-| `biquad` | vdd vss in out nbias pbias | int_lossy and int_lossless |
-| `prism_biquad` | vdd vss iin iout trim0 trim1 trim2 trim3 | the whole filter |
+| `biquad` | vdd vss in out nbias pbias | int_lossy and int_lossless, drawn as one core |
+| `prism_biquad` | vdd vss iin iout trim0 trim1 trim2 trim3 | the whole filter, drawn as one macro |
 
-The trim pins are static 3.3 V CMOS levels. Code 0 gives the highest f0 and code 15 the lowest, and the default code is 0111 (trim2, trim1 and trim0 high). The code for a part is picked at 27 C and 3.3 V from an ac sweep of the 16 codes. The adder diode carries half of the sensor bias and its copies have a ratio of 2, so most of the state current X2 tracks the bias and f0 follows the trim across the full span.
+The trim pins are static 3.3 V CMOS levels. Code 0 gives the highest f0 and code 15 the lowest, and the default code is 0111 (trim2, trim1 and trim0 high), the code that tt picks. The code for a part is picked at 27 C and 3.3 V from an ac sweep of the 16 codes. The adder diode carries half of the sensor bias and its copies have a ratio of 2, so most of the state current X2 tracks the bias and f0 follows the trim across the full span.
+
+C1 is four and C2 thirty units of one 28 um cap_mim_m3_1 square (C2/C1 7.5). With the node lags at A, B and C this puts the dominant pole pair at Q near 0.707 at tt, as the model bench reports.
 
 ## Results
 
-Every figure in the column "extracted core" comes from the run `signoff run signoff/prism_biquad.toml` that `make test` starts. In it the biquad core (both integrators with their mirrors, N_A, P_B, C1 and C2) is simulated from its drawn layout, extracted by Magic with capacitance only, and the bias, input buffer and adder are schematics (transistors, junction areas and 20 fF estimated wire loads). The column "schematic" comes from the same benches run by hand on the schematic of every block, `signoff sim signoff/prism_biquad.toml BENCH --schematic`, for comparison. The worst value over the three corners (tt; slow_cold = ss, 2.97 V, -40 C, res and cap high; fast_hot = ff, 3.63 V, 125 C, res and cap low) and over the supply and temperature ends that each row names is given. Note that signoff's own table marks every row "on the schematic", because three of the four listed blocks stay schematics, and the trim command's log names the core it simulates ("flat biquad of 139 devices and 31 capacitors, as extracted").
+Every figure is stated once, in the datasheet's row table (section "Figures over the corners"), which `make datasheet` writes from the values of the last `signoff run signoff/prism_biquad.toml`. In that run every block is simulated from its drawn layout, extracted by Magic with capacitance only, and the nets between the blocks carry an estimated 20 fF each (`benches/wires.spice`). Rows of the model bench come from the Verilog-A model beside the transistor filter. The status below is that of the same run.
 
-| row | limit | extracted core | where | schematic | status |
-|---|---|---|---|---|---|
-| f0 after trim, 27 C | +/-4 % | 2.73 % | fast_hot, code 11 | -1.90 % | met |
-| f0 drift with the code held | +/-15 % | -12.6 % | slow_cold, 125 C, 2.97 V | -12.8 % | met |
-| DC gain | +/-0.8 dB | -0.57 dB | fast_hot, 125 C, 2.97 V | -0.57 dB | met |
-| DC gain over 30 mismatch samples | +/-0.8 dB | -0.47 dB | tt | -0.49 dB | met |
-| peaking | 1.0 dB | 0.39 dB | fast_hot | 0.34 dB | met |
-| peaking over 30 mismatch samples | 1.0 dB | 0.34 dB | tt | 0.31 dB | met |
-| output offset sigma, untrimmed | 300 nA | 232 nA | tt, 30 samples | 227 nA | met |
-| THD, 5 uA peak, 100 kHz | -36 dB | -41.1 dB | slow_cold | -41.4 dB | met |
-| supply current | 300 uA | 174 uA | tt | 174 uA | met |
-| tone gain, whole filter, tt | +/-0.8 dB | -0.33 dB | tt | -0.34 dB | met |
-| tone gain, whole filter, supply and temperature ends | +/-0.8 dB | -0.54 dB | fast_hot, 125 C, 2.97 V | -0.55 dB | met |
-| settling to 1 % of a 1 uA step | 3 us | 1.36 us | slow_cold | 1.32 us | met |
-| start-up, reference after the ramp | 95 to 105 % | 100 % | every corner | 100 % | met |
-| model f0 against transistors | +/-3 % | +0.75 % | fast_hot, code 11 | +0.74 % | met |
-| output noise, 1 kHz to 10 MHz (stretch) | 12 nA | 12.8 nA | tt | 12.9 nA | missed, stretch |
-
-The drawn core has a configuration of its own, `signoff/prism_biquad_core.toml`, whose run `signoff run signoff/prism_biquad_core.toml` (also started by `make test`) ends SIGNOFF PASS: zero errors in the PDK's KLayout deck and in Magic's full rules, an LVS match in netgen (52 devices and 6 ports), and its row core_peaking, the whole filter's peaking with the core extracted, at 0.39 dB worst (fast_hot) against 1.0 dB.
-
-The project holds its trim ladder and the trimmed part to rows of its own. The trimmed rows take the code picked at 27 C and 3.3 V at each corner and run the part at that corner's supply and temperature ends.
-
-| row | limit | extracted core | where | schematic | status |
-|---|---|---|---|---|---|
-| f0 at code 0 over the default code | at least 1.30 | 1.343 | slow_cold | 1.340 | met |
-| f0 at code 15 over the default code | at most 0.70 | 0.659 | slow_cold | 0.661 | met |
-| largest f0 step between adjacent codes | 6 % | 7.27 % | fast_hot, codes 14 to 15 | 7.24 % | missed, open |
-| DC gain at the picked code | +/-0.8 dB | -0.61 dB | slow_cold, 125 C, 2.97 V | -0.59 dB | met |
-| peaking at the picked code | 1.0 dB | 0.70 dB | fast_hot, -40 C, 3.63 V | 0.69 dB | met |
-| tone gain at the picked code | +/-0.8 dB | -0.60 dB | slow_cold, 125 C, 2.97 V | -0.58 dB | met |
-| THD at the picked code | -36 dB | -42.4 dB | fast_hot, -40 C, 2.97 V | -41.5 dB | met |
-| settling at the picked code | 3 us | 1.48 us | fast_hot, -40 C, 3.63 V | 1.53 us | met |
-| headroom (vds - vdsat) at the picked code | at least 0.15 V | 0.58 V | slow_cold, 125 C, 2.97 V | 0.66 V | met |
-| headroom at the default code | at least 0.15 V | 0.73 V | fast_hot | 0.72 V | met |
-| residual loss e of int_lossless, default code | +/-3 % | +0.81 % | fast_hot | +0.81 % | met |
-| residual loss e over 30 mismatch samples | +/-3 % | +0.94 % | tt, sample 26 | +1.03 % | met |
-| model's core fit, largest error to 2 MHz | 3 % | 1.53 % | fast_hot | 2.00 % | met |
-
-The headroom of the core's devices is read from replicas in the benches, each one gate of a core device as drawn and held by ideal voltage copies at the voltages of that device's nets, because the extracted core is flat and its devices cannot be probed. Note that the schematic lists each core device as one wide transistor, while the layout builds it of gates of 5 to 12.4 um that the PDK's models bin apart, so part of the difference between the two columns comes from the devices' widths and not from the wiring.
-
-At the default code the extracted core runs at 1007 kHz (tt), 876 kHz (slow_cold) and 1166 kHz (fast_hot), against 1030, 900 and 1189 kHz on the schematic (ac bench of the same two runs). The trim picks codes 7, 2 and 11.
-
-The output DC current also carries a systematic error, because every mirror copy sits at a larger Vds than its diode. With no mismatch and at the default code it is +747 nA at tt and 3.3 V on the schematic (+632 nA with the core extracted, in the run above), and it follows the supply by 1.0 to 1.6 uA per volt. The specification bounds only the mismatch sigma.
-
-| corner | 2.97 V | 3.63 V |
+| row | limit | status |
 |---|---|---|
-| tt | +361 nA | +1117 nA |
-| slow_cold | +335 nA | +997 nA |
-| fast_hot | +65 nA | +1120 nA |
+| f0 after trim, 27 C, every corner (f0_trimmed) | +/-4 % | met |
+| f0 drift with the code held (f0_drift) | +/-15 % | met |
+| DC gain at every corner and supply and temperature end (dc_gain) | +/-0.8 dB | met |
+| DC gain over 30 mismatch samples (dc_gain_mismatch) | +/-0.8 dB | met |
+| peaking (peaking, peaking_mismatch) | 1.0 dB | met |
+| output offset sigma, untrimmed, 30 samples (offset_sigma) | 300 nA | met |
+| THD, 5 uA peak, 100 kHz (thd) | -36 dB | met |
+| supply current at tt (supply_current) | 300 uA | met |
+| tone gain, whole filter (function_typical, function_corners) | +/-0.8 dB | met |
+| settling to 1 % of a 1 uA step (stability) | 3 us | met |
+| start-up, reference after the ramp (startup) | 95 to 105 % | met |
+| model f0 against transistors (model_f0) | +/-3 % | met |
+| output noise, 1 kHz to 10 MHz, stretch (noise) | 12 nA | missed, stretch |
 
-These come from `make crossings` on the schematic. The design note "Systematic output offset" splits them into the copies that cause them, and "Crossings of the corners" in `doc/crossings.rst` gives the crossings of process, passives, temperature and supply, where every block works and only the trim step is missed.
+The project holds its trim ladder, the trimmed part, the step response and the loss cancellation to rows of its own.
+
+| row | limit | status |
+|---|---|---|
+| f0 at code 0 and code 15 over the default code (trim_span_up, trim_span_down) | at least 1.30, at most 0.70 | met |
+| largest f0 step between adjacent codes (trim_step) | 6 % | missed, out of reach after three attempts |
+| DC gain, peaking, tone gain, THD and settling at the picked code, at the supply and temperature ends (trimmed_*) | as the specification's rows | met |
+| headroom, vds - vdsat of every source and copy (headroom, trimmed_headroom) | at least 0.15 V | met |
+| step overshoot at every corner (overshoot) | 6 % | met |
+| step overshoot at the picked code, supply and temperature ends (trimmed_overshoot) | 6 % | missed at fast_hot, -40 C, out of reach after three attempts |
+| residual loss e of int_lossless, and over 30 samples (loss_residue, loss_residue_mismatch) | +/-3 % | met |
+| model's core fit to 2 MHz (model_core_fit) | 3 % | met |
+
+The two rows that are missed stand in `signoff/pending` with the design notes "Trim step above 6 %" and "Overshoot at the trimmed fast_hot cold end", which give their analysis and attempts.
+
+Each drawn block has an analog configuration of its own, whose run ends SIGNOFF PASS with zero errors in the PDK's KLayout deck and in Magic's full rules, an LVS match in netgen and one row on that block alone.
+
+| configuration | drawn cell | row |
+|---|---|---|
+| `signoff/prism_biquad_core.toml` | biquad | core_peaking, the whole filter's peaking with the core extracted |
+| `signoff/prism_biquad_bias.toml` | bias_cgm | bias_startup, the bias block's start-up from a supply ramp |
+| `signoff/prism_biquad_buffer.toml` | input_buffer | buffer_dc_gain, the whole filter's 1 kHz gain with the buffer extracted |
+| `signoff/prism_biquad_adder.toml` | out_adder | adder_dc_gain, the same with the adder extracted |
+| `signoff/prism_biquad_macro.toml` | prism_biquad | macro_peaking, the whole filter's peaking with the macro extracted, and the LEF check |
+
+The output DC current also carries a systematic error, because every mirror copy sits at a larger Vds than its diode. `make offset`, which CI runs, prints it from the dc bench's nominal sample at each corner and both supply ends with every block extracted, and the datasheet's section "DC output" gives it. The specification bounds only the mismatch sigma.
 
 ![ac response at tt](doc/plots/ac_tt.png)
 
 ![load current for the 100 kHz tone at tt](doc/plots/tran_tt.png)
 
-Both plots are written by `benches/plot_main.py` from the tt runs of `make main` (extracted core).
+Both plots are written by `benches/plot_main.py` from the tt runs of `make main` (every block extracted).
 
-## Drawn core
+## Layout
 
-`layout/biquad.py` draws the core with klayout.db into `build/gds/biquad.gds` (`make layout`), and `layout/plot_layout.py` writes the picture below from that GDS (`make layout-plot`). Every MOS is built from equal two-gate units (source, gate, drain, gate, source) with its source on the rail, and each diode is interleaved with its copies along one row with a common centroid (ABBA for the pairs, ABCCBA for the int_lossless diode, loss-cancelling copy and output copy), with a dummy unit wholly on the rail at each row end. The pMOS rows share one n-well tied to vdd and the nMOS rows sit on the substrate, each block in its own tap ring, and vss is the only substrate tie. C1 and C2 are 5 and 30 units of one 28 um cap_mim_m3_1 square in one 7 by 9 array, with C1 the plus at its centre, C2 around it and dummy units with both plates on vss at its edge. The array is stacked above the transistor rows, and the core measures 277 by 329 um (0.091 mm2).
+Each block is drawn by a short klayout.db script in `layout/` into `build/gds/CELL.gds` (`make layout`), from the unit devices of `layout/units.py`: the two-gate nMOS and pMOS units (source, gate, drain, gate, source), the tap strip and ring, the MIM unit and one straight res_high_po strip. Every mirror device is built from equal two-gate units with its source on the rail, each diode is interleaved with its copies along one row with a common centroid, and every row ends in a dummy unit wholly on its rail. Thick oxide covers every device, and vss is the only substrate tie.
 
-![layout of the biquad core](doc/plots/layout.png)
+| block | script | drawn as |
+|---|---|---|
+| biquad | `layout/biquad.py` | ABBA rows for the mirror pairs, ABCCBA for the int_lossless diode, loss-cancelling and output copies, N_A and P_B as rows of their units, and C1 and C2 in an 8 by 8 MIM array above the transistors, with C1 the 2 by 2 square at its centre, C2 around it and dummy units with both plates on vss at its edge |
+| bias_cgm | `layout/bias_cgm.py` | the master row and the K row from the N_A unit (the K row on `ref` as its common source, with its dummies on `ref`), the PU mirror from the P_B unit, and the trim ladder of 16 straight strips with each branch symmetric about the centre, a dummy strip at each end and the series joins on metal 1 |
+| input_buffer | `layout/input_buffer.py` | diode and copy interleaved ABBA |
+| out_adder | `layout/out_adder.py` | diode, feedback and output copies interleaved 1:2:2 about the diode, P_C as a row of P_B units, in its own n-well |
+| prism_biquad | `layout/prism_biquad.py` | the four blocks placed and joined by straight straps on metal 1 to 3, a vdd and vss ring on metal 3 and 4, nothing over the MIM array but its own leads, the ports labelled at the macro's edge |
+
+Magic writes the macro's LEF abstract `build/lef/prism_biquad.lef` (`make lef`, script `layout/lef.tcl`), and `layout/plot_layout.py` writes the picture below from the macro's GDS (`make layout-plot`). Neither GDS nor LEF is committed.
+
+![layout of the prism_biquad macro](doc/plots/layout.png)
 
 ## Model
 
-`model/prism_biquad.va` is a Verilog-A model of the whole filter, compiled by OpenVAF into `build/model/prism_biquad.osdi` (`make model`) and loaded by the configuration's `[spice] osdi` key. Its two states integrate with `ddt` on C1 and C2, each state diode follows its square law about its DC current, nodes A, B and C are first-order lags, and the pins present the input diode and the output copy, so the input and load poles form against the bench's sensor and load. The model bench (`benches/model.py model`) picks the code at 27 C and 3.3 V as the trim bench does, then characterises the flat core at its ports (held by a proportional current feedback of gain 0.2), the input buffer, the adder, one MIM unit and one bias resistor unit at the corner, fits them (`benches/model_fit.py`), and runs the model beside the transistor filter. Nothing is fitted to the whole filter.
-
-| corner | code | model f0 | transistor f0 | error | model Q | model THD | transistor THD | e |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 1013.7 kHz | 1007.4 kHz | +0.63 % | 0.829 | -44.3 dB | -43.9 dB | +0.53 % |
-| slow_cold | 2 | 1077.7 kHz | 1071.8 kHz | +0.55 % | 0.808 | -45.0 dB | -44.5 dB | +0.95 % |
-| fast_hot | 11 | 930.3 kHz | 923.4 kHz | +0.75 % | 0.842 | -43.4 dB | -43.0 dB | +0.24 % |
-
-These come from the full run with the core extracted. Q is that of the dominant pole pair of the model's loop with its node lags, and THD that of the 5 uA, 100 kHz tone at the picked code. `make budget` splits the model's f0 and Q errors into R, C, mirror, bias-share and loss terms, and `make system` runs the linearity, a long spectrum and a 1 ms sensor record on the model (page "System records on the model", `doc/system.rst`). The datasheet gives both.
+`model/prism_biquad.va` is a Verilog-A model of the whole filter, compiled by OpenVAF into `build/model/prism_biquad.osdi` (`make model`) and loaded by the configuration's `[spice] osdi` key. Its two states integrate with `ddt` on C1 and C2, each state diode follows its square law about its DC current, nodes A, B and C are first-order lags, and the pins present the input diode and the output copy, so the input and load poles form against the bench's sensor and load. The model bench (`benches/model.py model`) picks the code at 27 C and 3.3 V as the trim bench does, then characterises the flat core at its ports (held by a proportional current feedback of gain 0.2), the input buffer, the adder, one MIM unit and one bias resistor unit at the corner, fits them (`benches/model_fit.py`), and runs the model beside the transistor filter. Nothing is fitted to the whole filter. The datasheet's section "Model" gives its figures at each corner, `make budget` splits the model's f0 and Q errors into R, C, mirror, bias-share and loss terms, and `make system` runs the linearity, a long spectrum and a 1 ms sensor record on the model (page "System records on the model", `doc/system.rst`).
 
 ## Planted faults
 
-Four faults are planted in copies of the project by `signoff run`, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug.
+Five faults are planted in copies of the project by `signoff run`, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug.
 
 | fault | slip | caught by |
 |---|---|---|
 | startup_injector_drain | the start-up injector's drain on ref instead of pbias | row startup, at every corner |
-| layout_c1_extra_unit | a sixth unit typed into C1's plus shape in the layout script | LVS of the drawn core |
-| loss_copy_half | the loss-cancelling copy of int_lossless sized as half its diode, in the schematic and the layout alike | row loss_residue, e near 50 % at every corner |
-| model_node_c_lag_missing | the node-C lag left out of the Verilog-A model | row model_f0, -6.4 to -7.0 % |
+| layout_c1_extra_unit | a fifth unit typed into C1's square in the core's layout script | LVS of the drawn core |
+| ladder_join_wrong_strip | one series join of the trim ladder drawn on the wrong strip | LVS of the drawn bias |
+| loss_copy_half | the loss-cancelling copy of int_lossless sized as half its diode, in the schematic and the layout alike | row loss_residue, at every corner |
+| model_node_c_lag_missing | the node-C lag left out of the Verilog-A model | row model_f0 |
 
 There is no logic in this design, so the specification's logic rows and logic fault do not apply, and signoff's logic, liberty, arcs and reference checks report not applicable.
 
@@ -131,31 +129,41 @@ The project needs `signoff`, the sign-off command of this workplace, which runs 
 
 You need ngspice 45, Magic, netgen, OpenVAF (`openvaf`), the SKY130A PDK under `$PDK_ROOT`, `signoff`, GNU make, Python 3 with numpy, and a Python with the klayout module, named by `$PYTHON_EXE` (`.ci/run` installs klayout from PyPI when that Python has none). On a fresh machine these two commands do all the set-up.
 
-Run the main job (the whole filter at tt, printing its figures and writing the two plots):
+Run the main job (the whole filter at tt with every block extracted, printing its figures and writing the two plots):
 
 ```
 python3 -m pip install scipy pytest matplotlib && make main
 ```
 
-Pass the tests (pytest of the measurement code, the layout of the core, then `signoff run` on each configuration in `signoff/`, then the pending list):
+Pass the tests (pytest of the measurement code, the drawn blocks, the macro and its LEF, the model, then `signoff run` on each configuration in `signoff/`, the pending list and the systematic offset):
 
 ```
 python3 -m pip install scipy pytest matplotlib && make test
 ```
 
-`.ci/run` installs the same packages and calls `make test`. To run one bench at one corner while you work, use `make BENCH CORNER=...`, for example `make step CORNER=slow_cold`. The benches are `ac`, `dc`, `tran`, `step`, `startup`, `trim`, `drift` and `noise`, and `signoff sim signoff/prism_biquad.toml model` (or `core`) runs the model bench. `make crossings` runs the shortest bench of each block at the crossings of the corners, outside CI.
+`.ci/run` installs the same packages, runs the main command and then the test command, and prints its wall time. To run one bench at one corner while you work, use `make BENCH CORNER=...`, for example `make step CORNER=slow_cold`. The benches are `ac`, `dc`, `tran`, `step`, `startup`, `trim`, `drift` and `noise`, and `signoff sim signoff/prism_biquad.toml model` (or `core`) runs the model bench.
 
-`make datasheet` (outside CI, about 2 minutes on 4 cores) runs the model bench and the error budget (`make budget`, which writes `doc/budget.rst`), then the ac, trim, drift, tran, step and noise benches with the core extracted, and writes the datasheet's plots in `doc/plots` and its row table `doc/datasheet_rows.rst` from the values of the last `signoff run signoff/prism_biquad.toml`, so run `make test` first (or name another run's `values.csv` with `DATASHEET_VALUES=...`). `signoff sim` exits 1 on any missed row, trim_step among them, so the target does not stop on it, but the plot script fails on a run that is missing or garbled. `make system` (outside CI, about 1 minute) fits the model at the three corners and runs the system records at tt.
+These targets run outside CI and write the pages that hold their figures:
+
+| target | what it runs | page |
+|---|---|---|
+| `make datasheet` | the model bench, the error budget, the ac, trim, drift, tran, step and noise benches, then the plots and the row table from the last `signoff run signoff/prism_biquad.toml` (run `make test` first, or name another run's `values.csv` with `DATASHEET_VALUES=...`) | `doc/datasheet.rst`, `doc/plots/` |
+| `make budget` | the model bench and the error budget | `doc/datasheet.rst`, section "Error budget" |
+| `make system` | the model fitted at the three corners, and the system records at tt | `doc/system.rst` |
+| `make crossings` | the shortest bench of each block at the crossings of the corners; it exits non-zero when a figure is missed or a bench fails | `doc/crossings.rst` |
+| `make layout-plot` | the picture of the macro | `doc/plots/layout.png` |
+
+`signoff sim` exits 1 on any missed row, trim_step and trimmed_overshoot among them, so `make datasheet` does not stop on it, but the plot script fails on a run that is missing or garbled.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `layout/` | the klayout.db script of the drawn core and its picture |
+| `layout/` | the unit devices, one klayout.db script a block and one for the macro, the LEF script and the picture script |
 | `model/` | the Verilog-A model of the filter |
-| `benches/` | ngspice decks, their shared fixture, the trim, drift and model commands, the error budget, the system records, the datasheet scripts and the measurement code |
-| `signoff/` | the configurations of the whole filter and of the drawn core, their copies of the locked limits and the pending list |
+| `benches/` | ngspice decks, their shared fixture and wire loads, the trim, drift and model commands, the error budget, the system records, the crossings, the datasheet scripts and the measurement code |
+| `signoff/` | the configurations of the whole filter, of each drawn block and of the macro, their copies of the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, with hand-made inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the crossings, the system records, design-failure notes and the plots |
 
