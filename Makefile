@@ -84,7 +84,7 @@ DATASHEET_JOBS ?= 4
 DATASHEET_VALUES ?= build/signoff/prism_biquad/spec/values.csv
 DRIFT_TEMPS := -40,0,27,85,125
 
-datasheet: layout-plot budget
+datasheet: layout-plot budget offset
 	-signoff sim $(CONFIG) ac --samples 0 -j $(DATASHEET_JOBS)
 	-signoff sim $(CONFIG) trim -j $(DATASHEET_JOBS)
 	-signoff sim $(CONFIG) drift --corner tt,slow_cold,fast_hot --at temp=$(DRIFT_TEMPS) --at vdd=3.3 -j $(DATASHEET_JOBS)
@@ -92,7 +92,8 @@ datasheet: layout-plot budget
 	-signoff sim $(CONFIG) step -j $(DATASHEET_JOBS)
 	-signoff sim $(CONFIG) noise --corner tt -j $(DATASHEET_JOBS)
 	python3 benches/datasheet_plots.py --temps=$(DRIFT_TEMPS) --out doc/plots
-	python3 benches/datasheet_table.py --values $(DATASHEET_VALUES) --out doc/datasheet.rst
+	python3 benches/datasheet_table.py --values $(DATASHEET_VALUES) --model-runs $(SIM).model/spec/model \
+	  --offset-log build/offset.log --out doc/datasheet.rst
 
 # one bench at one corner, e.g. make step CORNER=slow_cold
 $(BENCHES): layout model

@@ -16,6 +16,18 @@ CORNER_WORD = re.compile(r"^(\w+)(?:$|[ ,])")
 UNITS = {"temp": "C", "vdd": "V"}
 BEGIN = ".. begin generated row table"
 END = ".. end generated row table"
+MODEL_BEGIN = ".. begin generated model table"
+MODEL_END = ".. end generated model table"
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+OFFSET_BEGIN = ".. begin generated offset table"
+OFFSET_END = ".. end generated offset table"
+OFFSET_LINE = re.compile(r"^dc (\w+) vdd=(\S+): (.*)$")
+# model bench figures: column heading, figure, format
+MODEL_COLUMNS = [("Code", "code", "{:.0f}"), ("Model f0", "f0_khz", "{:.1f} kHz"),
+                 ("Transistor f0", "transistor_f0_khz", "{:.1f} kHz"), ("f0 error", "f0_error_pct", "{:+.2f} %"),
+                 ("Model Q", "q", "{:.3f}"), ("Model gain", "gain_db", "{:.3f} dB"),
+                 ("Transistor gain", "transistor_gain_db", "{:.3f} dB"), ("Model THD", "thd_db", "{:.1f} dB"),
+                 ("Transistor THD", "transistor_thd_db", "{:.1f} dB"), ("e", "e_pct", "{:+.2f} %")]
 
 
 class TableError(Exception):
@@ -227,18 +239,79 @@ def run_note(report_path, values_path):
     return f"SIGNOFF {verdict}, values written {written:%Y-%m-%d %H:%M} UTC"
 
 
-def splice(path, lines, begin=BEGIN, end=END):
-    """Replace the lines between the begin and end markers of a page, which must hold each once."""
+def model_rows(folder, corners):
+    """Rows of the model table from the figures that the model bench printed at each corner."""
+    rows = []
+    for corner in corners:
+        path = os.path.join(folder, corner, "command.log")
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise TableError(f"{path}: cannot read ({error})") from None
+        figures = {}
+        for line in text.splitlines():
+            match = FIGURE_LINE.match(line.strip())
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise TableError(f"{path}: {line.strip()!r} is not a number") from None
+        missing = [name for _, name, _ in MODEL_COLUMNS if name not in figures]
+        if missing:
+            raise TableError(f"{path} prints no {', '.join(missing)}")
+        if not all(math.isfinite(figures[name]) for _, name, _ in MODEL_COLUMNS):
+            raise TableError(f"{path} prints a figure that is not finite")
+        rows.append([corner, *(form.format(figures[name]) for _, name, form in MODEL_COLUMNS)])
+    return rows
+
+
+def offset_rows(path, corners):
+    """Rows of the systematic offset table, one a corner, from the dc lines of 'make offset'."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise TableError(f"{path}: cannot read ({error})") from None
+    offsets = {}
+    for line in text.splitlines():
+        match = OFFSET_LINE.match(line.strip())
+        if not match:
+            continue
+        corner, vdd, rest = match.groups()
+        figures = dict(part.split("=", 1) for part in rest.split(", ") if "=" in part)
+        try:
+            offsets[(corner, float(vdd))] = float(figures["offset_na"])
+        except (KeyError, ValueError):
+            raise TableError(f"{path}: no readable offset_na in {line.strip()!r}") from None
+    supplies = sorted({vdd for _, vdd in offsets})
+    rows = []
+    for corner in corners:
+        missing = [vdd for vdd in supplies if (corner, vdd) not in offsets]
+        if not supplies or missing:
+            raise TableError(f"{path} gives no offset at {corner} for every supply")
+        rows.append([corner, *(f"{offsets[(corner, vdd)]:+.0f} nA" for vdd in supplies)])
+    return [f"{vdd:g} V" for vdd in supplies], rows
+
+
+def splice(path, lines, begin=BEGIN, end=END, also=()):
+    """Replace the lines between the begin and end markers of a page, which must hold each once.
+
+    also holds more (lines, begin, end) blocks for the same page, which is written once, after
+    every block's markers are found.
+    """
     try:
         with open(path) as handle:
             page = handle.read().splitlines()
     except OSError as error:
         raise TableError(f"{path}: cannot read ({error})") from None
-    if page.count(begin) != 1 or page.count(end) != 1 or page.index(begin) > page.index(end):
-        raise TableError(f"{path} must hold the lines {begin!r} and {end!r} once each, in that order")
-    first, last = page.index(begin), page.index(end)
+    for block, first_marker, last_marker in [(lines, begin, end), *also]:
+        if page.count(first_marker) != 1 or page.count(last_marker) != 1 or page.index(first_marker) > page.index(last_marker):
+            raise TableError(f"{path} must hold the lines {first_marker!r} and {last_marker!r} once each, in that order")
+        first, last = page.index(first_marker), page.index(last_marker)
+        page = [*page[:first + 1], "", *block, *page[last:]]
     with open(path, "w") as handle:
-        handle.write("\n".join([*page[:first + 1], "", *lines, *page[last:]]) + "\n")
+        handle.write("\n".join(page) + "\n")
 
 
 def main():
@@ -246,6 +319,10 @@ def main():
     parser.add_argument("--config", default="signoff/prism_biquad.toml", help="signoff configuration")
     parser.add_argument("--values", default="build/signoff/prism_biquad/spec/values.csv",
                         help="values.csv of 'signoff run' on the configuration")
+    parser.add_argument("--model-runs", help="folder of the model bench's runs, one folder a corner, whose figures "
+                        "are written into the page's model table")
+    parser.add_argument("--offset-log", help="output of 'make offset', whose dc lines are written into the page's "
+                        "offset table")
     parser.add_argument("--out", default="doc/datasheet.rst",
                         help="reStructuredText page whose generated row table is replaced")
     args = parser.parse_args()
@@ -273,7 +350,25 @@ def main():
         "",
     ]
     try:
-        splice(args.out, lines)
+        also = []
+        if args.model_runs:
+            also.append(([
+                ".. The table below is generated by benches/datasheet_table.py from the model bench's runs in",
+                f"   {args.model_runs}. Do not edit it by hand, run 'make datasheet' instead.",
+                "",
+                *list_table(["Corner", *(heading for heading, _, _ in MODEL_COLUMNS)], model_rows(args.model_runs, corners)),
+                "",
+            ], MODEL_BEGIN, MODEL_END))
+        if args.offset_log:
+            supplies, offsets = offset_rows(args.offset_log, corners)
+            also.append(([
+                f".. The table below is generated by benches/datasheet_table.py from {args.offset_log}, the output",
+                "   of 'make offset'. Do not edit it by hand, run 'make datasheet' instead.",
+                "",
+                *list_table(["Corner", *supplies], offsets),
+                "",
+            ], OFFSET_BEGIN, OFFSET_END))
+        splice(args.out, lines, also=also)
     except TableError as error:
         print(f"datasheet_table: error: {error}", file=sys.stderr)
         return 1

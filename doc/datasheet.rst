@@ -3,7 +3,7 @@ prism-biquad datasheet
 
 prism-biquad is a second-order, 1 MHz Butterworth current-mode low-pass filter for the current-output sensor channel of an automotive sensor-interface chip, in SKY130 on g5v0d10v5 devices. It takes a sensor current of 10 uA bias with up to 5 uA peak of signal at ``iin`` and delivers the filtered current at ``iout`` into the diode-connected nMOS input of the next stage. Two current-mirror integrators form the loop. The lossy one sets the damping, and the lossless one is the Type-II form of *Lossy and Lossless Current-mode Integrators using CMOS Current Mirrors* (section II.2), in which a positive-feedback nMOS copy of the state current cancels the mirror's loss. A 1:2 pMOS adder closes the negative current feedback and drives the output. A constant-gm bias on res_high_po makes every gm track 1/R, so f0 tracks 1/(RC), and a 4-bit conductance ladder trims R against the process.
 
-The biquad core (both integrators with their mirrors, N_A, P_B, C1 and C2) is drawn, and every figure on this page that is marked "extracted core" comes from runs with the core extracted by Magic with capacitance only. The bias, the input buffer and the adder are simulated as schematics with junction areas and estimated wire loads.
+Every block is drawn, and the whole filter is one macro with a LEF abstract. Every figure on this page that is marked "extracted layout" comes from runs in which the bias, the input buffer, the core and the adder are each simulated from their layouts, extracted by Magic with capacitance only, and joined by nets that carry an estimated 20 fF each. The macro's own configuration extracts the whole macro, wires between blocks included, and holds its peaking to the specification's limit.
 
 Pins
 ----
@@ -22,10 +22,10 @@ Pins
      - ground, the only substrate tie
    * - ``iin``
      - current input
-     - sensor current, 10 uA bias and up to 5 uA peak, into the input diode (about 0.96 V at tt)
+     - sensor current, 10 uA bias and up to 5 uA peak, into the input diode
    * - ``iout``
      - current output
-     - filtered current into a diode-connected nMOS load (about 0.97 V at tt)
+     - filtered current into a diode-connected nMOS load
    * - ``trim3`` to ``trim0``
      - static CMOS inputs
      - trim code, 0 for the highest f0 and 15 for the lowest, default 0111
@@ -51,10 +51,33 @@ Operating conditions
 
 You pick the trim code once, at 27 C and 3.3 V, as the code whose f0 is nearest 1 MHz, and hold it over supply and temperature.
 
+Macro
+-----
+
+``layout/prism_biquad.py`` assembles the macro from the four drawn blocks, and Magic writes its LEF abstract (``make lef``). The size below is what the script prints when it writes the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - size
+     - 301.26 by 477.33 um (0.144 mm2)
+   * - ``vdd``, ``vss``
+     - a ring of metal 3 and 4 around the blocks, pins on the left edge (``vdd`` inside, ``vss`` outside)
+   * - ``iin``, ``iout``
+     - metal 2, right edge
+   * - ``trim0`` to ``trim3``
+     - metal 3, bottom edge
+   * - keep-out
+     - the core's MIM array at the top of the macro carries its own leads on metal 4 and 5 and must not be routed over
+
+The LEF marks ``vdd`` as power and ``vss`` as ground, and every other pin with its direction. Inside the macro, vss is the only substrate tie, so the macro's substrate must be at the same potential as ``vss``.
+
 Figures over the corners
 ------------------------
 
-The table below is written by ``make datasheet`` from the values of the last full run, ``signoff run signoff/prism_biquad.toml`` as started by ``make test``. Each cell is the worst value at that corner over the supply and temperature ends or mismatch samples that the row names. The limits are those of the specification, or the project's own for the trim ladder, the trimmed part, the loss residue and the model's core fit. Two rows are not met: the largest trim step (7.27 % at fast_hot against 6 %, out of reach after three recorded attempts, see the design note "Trim step above 6 %") and the stretch noise row (12.8 nA against 12 nA).
+The table below is written by ``make datasheet`` from the values of the last full run, ``signoff run signoff/prism_biquad.toml`` as started by ``make test``. Each cell is the worst value at that corner over the supply and temperature ends or mismatch samples that the row names. The limits are those of the specification, or the project's own for the trim ladder, the trimmed part, the step response, the loss residue and the model's core fit. Three rows are not met. The largest trim step (trim_step) and the overshoot at the trimmed fast_hot, -40 C ends (trimmed_overshoot) are out of reach after three recorded attempts each (design notes "Trim step above 6 %" and "Overshoot at the trimmed fast_hot cold end"), and the stretch noise row is above its 12 nA.
 
 .. begin generated row table
 
@@ -299,35 +322,35 @@ The table below is written by ``make datasheet`` from the values of the last ful
 Main curves
 -----------
 
-Every plot below is written by ``make datasheet`` from ``signoff sim`` runs of the benches named in its caption, with the core extracted.
+Every plot below is written by ``make datasheet`` from ``signoff sim`` runs of the benches named in its caption, with every block extracted.
 
 .. figure:: plots/ac_corners.png
 
-   Load-current gain at the default code at tt, slow_cold and fast_hot (ac bench, extracted core).
+   Load-current gain at the default code at tt, slow_cold and fast_hot (ac bench, extracted layout).
 
 .. figure:: plots/trim_f0.png
 
-   f0 against the trim code at 27 C and 3.3 V (trim bench, extracted core). The code picked at tt, slow_cold and fast_hot is 7, 2 and 11.
+   f0 against the trim code at 27 C and 3.3 V (trim bench, extracted layout). The code that each corner picks is given in the section "Model".
 
 .. figure:: plots/drift_temperature.png
 
-   f0 change from its 27 C value with the picked code held, at 3.3 V (drift bench at -40, 0, 27, 85 and 125 C, extracted core).
+   f0 change from its 27 C value with the picked code held, at 3.3 V (drift bench at -40, 0, 27, 85 and 125 C, extracted layout).
 
 .. figure:: plots/tone_spectrum.png
 
-   Spectrum of the load current for the 5 uA peak, 100 kHz tone at tt (tran bench, extracted core).
+   Spectrum of the load current for the 5 uA peak, 100 kHz tone at tt (tran bench, extracted layout).
 
 .. figure:: plots/step_corners.png
 
-   Load current for a 1 uA step on the 10 uA bias at the three corners (step bench, extracted core).
+   Load current for a 1 uA step on the 10 uA bias at the three corners (step bench, extracted layout).
 
 .. figure:: plots/noise_density.png
 
-   Output noise current density at tt (noise bench, .noise on the extracted core). Its integral from 1 kHz to 10 MHz is 12.8 nA rms.
+   Output noise current density at tt (noise bench, .noise on the extracted layout). Its integral from 1 kHz to 10 MHz is the noise row of the table above.
 
 .. figure:: plots/layout.png
 
-   The drawn core, 277 by 329 um, with the MIM array of C1 (5 units, the plus at its centre) and C2 (30 units) above the transistor rows (``make layout-plot``).
+   The prism_biquad macro with its blocks and pins. The core's MIM array of C1 (4 units, the square at its centre) and C2 (30 units) sits at the top, away from every strap between blocks (``make layout-plot``).
 
 Model
 -----
@@ -336,57 +359,14 @@ Model
 
 The model bench (``signoff sim signoff/prism_biquad.toml model``) takes every parameter from block runs on the same netlists as the filter, at the corner and at the code picked at 27 C and 3.3 V. The flat core is characterised at its ports, with ``in`` driven through a current source, ``out`` held at its in-circuit voltage and a proportional current feedback of gain 0.2 that holds I(X2) at its in-circuit value. A fit of the in-to-out response, with the feedback removed, gives t1, t2, e and the lag at B. C1 and C2 are the core's MIM units in the netlist times one unit simulated at the corner. The input buffer gives the input conductance, capacitance and copy ratio, and the adder k_f, k_o, the node-C lag and the output port. Node loads at A and C are summed from the neighbouring ports and the wiring. Nothing is fitted to the whole filter.
 
-.. list-table:: Model against the transistor filter at the picked code (model bench, core extracted)
-   :header-rows: 1
+The table below gives the model beside the transistor filter at the code that each corner picks, from the model bench that ``make datasheet`` runs with every block extracted.
 
-   * - Corner
-     - Code
-     - Model f0
-     - Transistor f0
-     - f0 error
-     - Model Q
-     - Model gain
-     - Transistor gain
-     - Model THD
-     - Transistor THD
-     - e
-   * - tt
-     - 7
-     - 1013.7 kHz
-     - 1007.4 kHz
-     - +0.63 %
-     - 0.829
-     - -0.361 dB
-     - -0.361 dB
-     - -44.3 dB
-     - -43.9 dB
-     - +0.53 %
-   * - slow_cold
-     - 2
-     - 1077.7 kHz
-     - 1071.8 kHz
-     - +0.55 %
-     - 0.808
-     - -0.355 dB
-     - -0.354 dB
-     - -45.0 dB
-     - -44.5 dB
-     - +0.95 %
-   * - fast_hot
-     - 11
-     - 930.3 kHz
-     - 923.4 kHz
-     - +0.75 %
-     - 0.842
-     - -0.405 dB
-     - -0.405 dB
-     - -43.4 dB
-     - -43.0 dB
-     - +0.24 %
+.. begin generated model table
+.. end generated model table
 
-Q is that of the dominant pole pair of the model's loop, with the lags at A, B and C, which is why it reads above 0.707 while the response peaks only 0.2 to 0.3 dB. The THD is that of the 5 uA, 100 kHz tone at the picked code, from the model and from the transistor filter in the same bench. The core bench over 30 mismatch samples at tt reads e from +0.12 to +0.94 % (sigma 0.21 %), so loss cancellation holds in every sample. The sign of e is discussed in the design note "Residual loss of the lossless integrator is positive".
+Q is that of the dominant pole pair of the model's loop, with the lags at A, B and C. The THD is that of the 5 uA, 100 kHz tone at the picked code, from the model and from the transistor filter in the same bench. The core bench over 30 mismatch samples at tt holds the residual loss e in every sample (row loss_residue_mismatch), so loss cancellation holds under mismatch. The sign of e is discussed in the design note "Residual loss of the lossless integrator is positive".
 
-The model runs the records that are too long for the transistor benches, described in "System records on the model" (``make system``). Over 1 to 8 uA peak and 10 kHz to 1 MHz the tone gain stays within 0.1 dB of the small-signal gain, the 5 uA, 100 kHz tone shows H2 at -44.3 dBc and H3 at -65.4 dBc over 200 periods, and a 1 ms sensor record follows an ideal second-order Butterworth at the model's f0 within 3.2 % rms below f0.
+The model runs the records that are too long for the transistor benches, given in "System records on the model" (``make system``): the tone gain and THD over amplitude and frequency, a long spectrum and a 1 ms sensor record against an ideal second-order Butterworth at the model's f0.
 
 Error budget
 ------------
@@ -452,38 +432,27 @@ Untrimmed, the R and C terms add at both extreme corners, because each corner ta
 DC output
 ---------
 
-The output DC current carries a systematic offset, because every mirror copy sits at a larger Vds than its diode. With no mismatch and at the default code it is +632 nA at tt and 3.3 V (dc bench, extracted core), and it follows the supply by 1.0 to 1.6 uA per volt.
+The output DC current carries a systematic offset, because every mirror copy sits at a larger Vds than its diode. The table below gives it with no mismatch and at the default code, at each corner and both supply ends, from the dc bench with every block extracted (``make offset``, which CI runs after the sign-off). It follows the supply, and the specification bounds only its mismatch sigma, which the row offset_sigma holds.
 
-.. list-table:: Systematic output offset (``make crossings``, schematic)
-   :header-rows: 1
+.. begin generated offset table
+.. end generated offset table
 
-   * - Corner
-     - 2.97 V
-     - 3.63 V
-   * - tt
-     - +361 nA
-     - +1117 nA
-   * - slow_cold
-     - +335 nA
-     - +997 nA
-   * - fast_hot
-     - +65 nA
-     - +1120 nA
-
-The mismatch sigma of the output offset is 232 nA over 30 samples (229 nA over 300) at tt with the core extracted, against 300 nA. The design note "Systematic output offset" splits the systematic part into the copies that cause it.
+The design note "Systematic output offset" explains the terms, and ``make crossings`` splits the offset at each corner and supply end into the copies that cause it (page "Crossings of the corners", from the schematic, because its deck probes devices inside the blocks).
 
 Start-up
 --------
 
-The beta multiplier has a zero-current state, in which the filter would still pass about 9.8 uA of sensor current to ``iout``. A start-up branch injects into pbias until the reference conducts and then draws under 1 uA. The startup bench ramps vdd from 0 V in 100 us and reads the reference current 100 us later against its value in a second ramp that a bench current pulse kicks alive. It reads 100 % at every corner (full run). Every other deck stops with an error when the reference reads under 5 mV.
+The beta multiplier has a zero-current state, in which the filter would still pass about 9.8 uA of sensor current to ``iout``. A start-up branch injects into pbias until the reference conducts and then draws under 1 uA. The startup bench ramps vdd from 0 V in 100 us and reads the reference current 100 us later against its value in a second ramp that a bench current pulse kicks alive (row startup, with every block extracted, and row bias_startup of the bias block's own configuration). Every other deck stops with an error when the reference reads under 5 mV.
 
 What is not covered
 -------------------
 
-- The bias, input buffer and adder are not drawn, so their wiring is estimated (20 fF on nodes A, C and the bias lines) and not extracted.
+- In the models configuration the nets between the blocks (A, C and the bias lines) carry an estimated 20 fF each. Only the macro's configuration extracts them, and it judges the peaking alone.
 - Wire resistance is not extracted, and antenna and density rules are not run.
 - Noise comes from ``.noise`` only. ngspice drops the noise of four fully-on switches in the bias ladder (estimated by hand under 0.1 nA).
-- The model folds the pole-zero pair that the bias-line coupling of P_C puts at node C into one lag, and it fits the core up to 2 MHz only. Its f0 reads 0.6 to 0.8 % above the transistors' at the three corners, and its response above about 3 MHz has less phase lag than the core's.
+- The model folds the pole-zero pair that the bias-line coupling of P_C puts at node C into one lag, and it fits the core up to 2 MHz only, so its response above about 3 MHz has less phase lag than the core's.
 - The error budget splits the drift only from 27 C and 3.3 V to the four supply and temperature ends, at the three process corners.
 - The systematic output offset has no row, because the specification bounds only its mismatch sigma.
+- The step overshoot at the trimmed fast_hot, -40 C ends is above the project's 6 % (design note "Overshoot at the trimmed fast_hot cold end").
+- The fourth-order cascade with a programmable second cutoff, which the specification names as later work, is not built yet.
 - There is no logic in this design, so the specification's logic rows and logic fault do not apply.

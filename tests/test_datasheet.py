@@ -195,6 +195,99 @@ def test_table_from_cases(tmp_path):
                               "model_f0", "noise (stretch)", "trim_span_up"]
 
 
+MODEL_PAGE = PAGE + "\n.. begin generated model table\nold model\n.. end generated model table\n"
+
+
+def test_model_table_from_cases(tmp_path):
+    out = tmp_path / "datasheet.rst"
+    out.write_text(MODEL_PAGE)
+    result = run_script("datasheet_table.py", "--config", "tests/cases/datasheet_config.toml",
+                        "--values", "tests/cases/datasheet_run/spec/values.csv",
+                        "--model-runs", "tests/cases/datasheet_model", "--out", str(out))
+    assert result.returncode == 0
+    text = out.read_text()
+    assert "old model" not in text and "old table" not in text
+    model = text[text.index(".. begin generated model table"):]
+    rows = {row[0]: row[1:] for row in table_cells(model)}
+    print(rows)
+    assert rows["Corner"][:4] == ["Code", "Model f0", "Transistor f0", "f0 error"]
+    assert rows["tt"] == ["7", "1012.5 kHz", "1001.9 kHz", "+1.06 %", "0.716", "-0.338 dB", "-0.338 dB",
+                          "-44.7 dB", "-44.1 dB", "+0.61 %"]
+    assert rows["fast_hot"][3] == "-0.96 %" and rows["fast_hot"][9] == "-0.25 %"
+    assert list(rows) == ["Corner", "tt", "slow_cold", "fast_hot"]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "slow_cold" / "command.log").unlink(), "cannot read"),
+    (lambda folder: (folder / "tt" / "command.log").write_text("code = 7\nf0_khz = 1012.5\n"), "prints no"),
+    (lambda folder: (folder / "fast_hot" / "command.log").write_text(
+        (CASES / "datasheet_model" / "fast_hot" / "command.log").read_text().replace("q = 0.73", "q = 0.7.3")),
+     "is not a number"),
+    (lambda folder: (folder / "fast_hot" / "command.log").write_text(
+        (CASES / "datasheet_model" / "fast_hot" / "command.log").read_text().replace("q = 0.73", "q = nan")),
+     "not finite"),
+])
+def test_model_table_rejects_bad_runs(tmp_path, damage, message):
+    runs = tmp_path / "model"
+    shutil.copytree(CASES / "datasheet_model", runs)
+    damage(runs)
+    out = tmp_path / "datasheet.rst"
+    out.write_text(MODEL_PAGE)
+    result = run_script("datasheet_table.py", "--config", "tests/cases/datasheet_config.toml",
+                        "--values", "tests/cases/datasheet_run/spec/values.csv",
+                        "--model-runs", str(runs), "--out", str(out))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert out.read_text() == MODEL_PAGE
+
+
+def test_model_table_needs_its_markers(tmp_path):
+    out = tmp_path / "datasheet.rst"
+    out.write_text(PAGE)
+    result = run_script("datasheet_table.py", "--config", "tests/cases/datasheet_config.toml",
+                        "--values", "tests/cases/datasheet_run/spec/values.csv",
+                        "--model-runs", "tests/cases/datasheet_model", "--out", str(out))
+    assert result.returncode != 0
+    assert out.read_text() == PAGE
+
+
+OFFSET_PAGE = PAGE + "\n.. begin generated offset table\n.. end generated offset table\n"
+
+
+def test_offset_table_from_a_case(tmp_path):
+    out = tmp_path / "datasheet.rst"
+    out.write_text(OFFSET_PAGE)
+    result = run_script("datasheet_table.py", "--config", "tests/cases/datasheet_config.toml",
+                        "--values", "tests/cases/datasheet_run/spec/values.csv",
+                        "--offset-log", "tests/cases/datasheet_offset.log", "--out", str(out))
+    assert result.returncode == 0
+    text = out.read_text()
+    rows = {row[0]: row[1:] for row in table_cells(text[text.index(".. begin generated offset table"):])}
+    print(rows)
+    assert rows == {"Corner": ["2.97 V", "3.63 V"], "tt": ["+361 nA", "+1117 nA"],
+                    "slow_cold": ["-36 nA", "+997 nA"], "fast_hot": ["+65 nA", "+1120 nA"]}
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("dc slow_cold vdd=3.63: margin_v=1.2, offset_na=997, idd_ua=115.3\n", ""), "every supply"),
+    (lambda text: text.replace("offset_na=65,", "offset_na=6.5.0,"), "no readable offset_na"),
+    (lambda text: text.replace("dc fast_hot vdd=2.97: margin_v=0.6, offset_na=65, idd_ua=280.9",
+                               "dc fast_hot vdd=2.97: ngspice: Error: timestep too small"), "no readable offset_na"),
+    (lambda text: "", "every supply"),
+])
+def test_offset_table_rejects_bad_logs(tmp_path, damage, message):
+    log = tmp_path / "offset.log"
+    log.write_text(damage((CASES / "datasheet_offset.log").read_text()))
+    out = tmp_path / "datasheet.rst"
+    out.write_text(OFFSET_PAGE)
+    result = run_script("datasheet_table.py", "--config", "tests/cases/datasheet_config.toml",
+                        "--values", "tests/cases/datasheet_run/spec/values.csv",
+                        "--offset-log", str(log), "--out", str(out))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert out.read_text() == OFFSET_PAGE
+
+
 @pytest.mark.parametrize("case, message", [
     ("datasheet_values_garbled.csv", "is not a number"),
     ("datasheet_values_short.csv", "3 values at slow_cold, expected 4"),
