@@ -713,7 +713,7 @@ def write_doc(path, sources, params, ac, tones, spectrum_result, record, failure
         "You regenerate this page and its plots with ``make system``, which fits the model at tt first.",
         "",
         "Note that these figures check the model and the way the filter's transfer behaves over long "
-        "records. They do not replace the rows that the extracted core is signed off against.",
+        "records. They do not replace the rows that the extracted layout is signed off against.",
         "",
         "Small-signal response",
         "---------------------",
