@@ -239,16 +239,20 @@ def run_note(report_path, values_path):
     return f"SIGNOFF {verdict}, values written {written:%Y-%m-%d %H:%M} UTC"
 
 
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise TableError(f"{path}: cannot read ({error})") from None
+
+
 def model_rows(folder, corners):
     """Rows of the model table from the figures that the model bench printed at each corner."""
     rows = []
     for corner in corners:
         path = os.path.join(folder, corner, "command.log")
-        try:
-            with open(path) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise TableError(f"{path}: cannot read ({error})") from None
+        text = read_text(path)
         figures = {}
         for line in text.splitlines():
             match = FIGURE_LINE.match(line.strip())
@@ -268,11 +272,7 @@ def model_rows(folder, corners):
 
 def offset_rows(path, corners):
     """Rows of the systematic offset table, one a corner, from the dc lines of 'make offset'."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise TableError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
     offsets = {}
     for line in text.splitlines():
         match = OFFSET_LINE.match(line.strip())
@@ -300,11 +300,7 @@ def splice(path, lines, begin=BEGIN, end=END, also=()):
     also holds more (lines, begin, end) blocks for the same page, which is written once, after
     every block's markers are found.
     """
-    try:
-        with open(path) as handle:
-            page = handle.read().splitlines()
-    except OSError as error:
-        raise TableError(f"{path}: cannot read ({error})") from None
+    page = read_text(path).splitlines()
     for block, first_marker, last_marker in [(lines, begin, end), *also]:
         if page.count(first_marker) != 1 or page.count(last_marker) != 1 or page.index(first_marker) > page.index(last_marker):
             raise TableError(f"{path} must hold the lines {first_marker!r} and {last_marker!r} once each, in that order")
