@@ -99,13 +99,18 @@ def settle_lines(code):
     ]
 
 
+def subckt_lines(text, cell):
+    """Element lines of a subcircuit in a netlist, split into words, with continuations joined."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b", text)
+    if not match:
+        raise measure.MeasureError(f"the netlist holds no subcircuit {cell}")
+    lines = [line.split() for line in match.group(0).replace("\n+", " ").splitlines()[1:-1]]
+    return [words for words in lines if words and words[0][0] not in "*$"]
+
+
 def core_netlist(text):
     """Return whether the biquad in a netlist is flat (extracted), a line that says which it is, and its nets."""
-    match = re.search(r"(?ims)^\.subckt\s+biquad\s.*?^\.ends\b", text)
-    if not match:
-        raise measure.MeasureError("the netlist holds no subcircuit biquad")
-    lines = [line.split() for line in match.group(0).replace("\n+", " ").splitlines()[1:-1]]
-    lines = [words for words in lines if words and words[0][0] not in "*$"]
+    lines = subckt_lines(text, "biquad")
 
     # the cell of each instance is its last word before the parameters
     cells = [[word for word in words if "=" not in word][-1].lower() for words in lines if words[0][0] in "xX"]
@@ -125,11 +130,7 @@ def leaf_netlist(text, cell):
 
     An extraction carries Magic's wiring capacitors, and the leaves' schematics hold none.
     """
-    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b", text)
-    if not match:
-        raise measure.MeasureError(f"the netlist holds no subcircuit {cell}")
-    lines = [line.split() for line in match.group(0).replace("\n+", " ").splitlines()[1:-1]]
-    lines = [words for words in lines if words and words[0][0] not in "*$"]
+    lines = subckt_lines(text, cell)
     devices = sum(words[0][0] in "xXmMrR" for words in lines)
     capacitors = sum(words[0][0] in "cC" for words in lines)
     if not devices:
