@@ -3,7 +3,7 @@
 CONFIG := signoff/prism_biquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := ac dc tran step startup trim drift noise
+BENCHES := ac dc tran step startup trim drift noise iref
 SIM := build/signoff/prism_biquad.sim
 PYTHON_EXE ?= python3
 

@@ -1,6 +1,6 @@
 prism-biquad bias block start-up from a supply ramp
 .param trim_code=7
-XBIAS vdd 0 trim0 trim1 trim2 trim3 nbias pbias bias_cgm
+XBIAS vdd 0 trim0 trim1 trim2 trim3 nbias pbias iref_p iref_n bias_cgm
 
 * next stage: the gates of N_A on nbias and of P_B and P_C on pbias, with their drains
 * on the opposite rail so that each conducts as a source does, and the estimated wire loads

@@ -83,6 +83,14 @@ def read_config(path, parents=()):
             raise TableError(f"row {spec.get('name', '?')} has no name or no figure BENCH.NAME")
         if "min" not in spec and "max" not in spec:
             raise TableError(f"row {spec['name']} has neither min nor max")
+        for key in ("min", "max"):
+            limit = spec.get(key, 0.0)
+            if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
+                raise TableError(f"row {spec['name']} has a {key} of {limit!r}, which is not a finite number")
+        if "min" in spec and "max" in spec and spec["min"] >= spec["max"]:
+            raise TableError(f"row {spec['name']} has min {spec['min']} not below max {spec['max']}")
+        if ("min" in spec) != ("max" in spec) and spec.get("min", spec.get("max")) == 0:
+            raise TableError(f"row {spec['name']} has its one limit at 0, which leaves its margin no base")
     return corners, typical[0], specs, layouts
 
 
@@ -138,6 +146,35 @@ def worst_per_corner(entries, low=None, high=None):
         if corner not in worst or margin(value, low, high) < margin(worst[corner][0], low, high):
             worst[corner] = (value, where)
     return worst
+
+
+def margin_percent(value, low=None, high=None):
+    """Margin of a value in percent of the band, or of the limit's magnitude for a row with one limit."""
+    if low is not None and high is not None:
+        base = high - low
+    elif low is not None or high is not None:
+        base = abs(high if low is None else low)
+    else:
+        raise TableError("a row needs a min or a max")
+    if not base > 0:
+        raise TableError(f"limits {low} and {high} leave the margin no base")
+    return 100 * margin(value, low, high) / base
+
+
+def row_margin(worst, corners, low=None, high=None):
+    """Return (percent, corner) of the smallest margin over the worst values of a row's corners.
+
+    worst is the answer of worst_per_corner. The first of equal margins in corner order is kept.
+    """
+    smallest = None
+    for corner in corners:
+        if corner in worst:
+            percent = margin_percent(worst[corner][0], low, high)
+            if smallest is None or percent < smallest[0]:
+                smallest = (percent, corner)
+    if smallest is None:
+        raise TableError("a row with no value has no margin")
+    return smallest
 
 
 def expected_count(spec):
@@ -214,9 +251,17 @@ def table_rows(corners, typical, specs, values, layouts):
                 cells.append(f"{number(value)} ({detail})" if detail else number(value))
             else:
                 cells.append("not measured" if corner in required else "not required")
+
+        # margin only when every required corner has its values
+        if all(corner in worst for corner in required):
+            percent, corner = row_margin(worst, corners, spec.get("min"), spec.get("max"))
+            margin_cell = f"{percent:.1f} % ({corner})"
+        else:
+            margin_cell = "not measured"
+
         source = "model" if bench == "model" else "extracted layout" if layouts else "schematic"
         label = f"{name} (stretch)" if spec.get("stretch") else name
-        rows.append([label, limit_text(spec), *cells, unit, bench, source])
+        rows.append([label, limit_text(spec), *cells, unit, margin_cell, bench, source])
     return rows
 
 
@@ -342,7 +387,12 @@ def main():
         f"   'signoff run {args.config}' ({note}).",
         "   Do not edit it by hand, run 'make datasheet' instead.",
         "",
-        *list_table(["Row", "Limit", *corners, "Unit", "Bench", "Source"], rows),
+        "The margin is the distance of the row's worst value from its nearest limit, taken over every corner,",
+        "supply and temperature end and sample of the row. It is given in percent of the band (max - min) for a",
+        "row with two limits, and in percent of the limit's magnitude for a row with one. A negative margin means",
+        "that the row fails, and a row that misses a required corner has no margin.",
+        "",
+        *list_table(["Row", "Limit", *corners, "Unit", "Margin", "Bench", "Source"], rows),
         "",
     ]
     try:

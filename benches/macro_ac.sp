@@ -3,7 +3,7 @@ prism-biquad ac response of the drawn macro
 * wire loads of wires.spice are left out.
 .include sources.spice
 
-XDUT vdd 0 iin iout trim0 trim1 trim2 trim3 prism_biquad
+XDUT vdd 0 iin iout trim0 trim1 trim2 trim3 iref_p iref_n prism_biquad
 
 .include load.spice
 .include ac_run.spice

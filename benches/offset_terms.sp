@@ -24,8 +24,8 @@ let i_ref = abs(@m.xdut.xbias.xmp2a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xd
 let i_nbias = abs(@m.xdut.xbias.xm1a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xbias.xm1b.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_na = abs(@m.xdut.xcore.xlossy.xmna1a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna1b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna2a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna2b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna3a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna3b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna4a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossy.xmna4b.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_pb = abs(@m.xdut.xcore.xlossless.xmpb1a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb1b.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb2a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb2b.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb3a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb3b.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb4a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xdut.xcore.xlossless.xmpb4b.msky130_fd_pr__pfet_g5v0d10v5[id])
-let i_sensor = abs(@m.xdut.xin.xmd.msky130_fd_pr__nfet_g5v0d10v5[id])
-let i_sensor_copy = abs(@m.xdut.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[id])
+let i_sensor = abs(@m.xdut.xin.xmd1a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd1b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd2a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd2b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd3a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd3b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd4a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd4b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd5a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd5b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd6a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd6b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd7a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd7b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd8a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmd8b.msky130_fd_pr__nfet_g5v0d10v5[id])
+let i_sensor_copy = abs(@m.xdut.xin.xmc1a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc1b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc2a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc2b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc3a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc3b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc4a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc4b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc5a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc5b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc6a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc6b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc7a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc7b.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc8a.msky130_fd_pr__nfet_g5v0d10v5[id])+abs(@m.xdut.xin.xmc8b.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_a = abs(@m.xdut.xcore.xlossy.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id])
 let i_x1_copy = abs(@m.xdut.xcore.xlossy.xmpc.msky130_fd_pr__pfet_g5v0d10v5[id])
 let i_x1 = abs(@m.xdut.xcore.xlossy.xmnd.msky130_fd_pr__nfet_g5v0d10v5[id])
@@ -41,7 +41,7 @@ let i_out = abs(@m.xdut.xadd.xmpo1a.msky130_fd_pr__pfet_g5v0d10v5[id])+abs(@m.xd
 let dv_nbias_mv = 1e3 * (abs(@m.xdut.xbias.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmp2a.msky130_fd_pr__pfet_g5v0d10v5[vds]))
 let dv_na_mv = 1e3 * (abs(@m.xdut.xcore.xlossy.xmna1a.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xm1a.msky130_fd_pr__nfet_g5v0d10v5[vds]))
 let dv_pb_mv = 1e3 * (abs(@m.xdut.xcore.xlossless.xmpb1a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmp2a.msky130_fd_pr__pfet_g5v0d10v5[vds]))
-let dv_sensor_mv = 1e3 * (abs(@m.xdut.xin.xmc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xin.xmd.msky130_fd_pr__nfet_g5v0d10v5[vds]))
+let dv_sensor_mv = 1e3 * (abs(@m.xdut.xin.xmc1a.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xin.xmd1a.msky130_fd_pr__nfet_g5v0d10v5[vds]))
 let dv_x1_mv = 1e3 * (abs(@m.xdut.xcore.xlossy.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds]))
 let dv_b_mv = 1e3 * (abs(@m.xdut.xcore.xlossy.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossy.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vds]))
 let dv_x2_mv = 1e3 * (abs(@m.xdut.xcore.xlossless.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xlossless.xmpd.msky130_fd_pr__pfet_g5v0d10v5[vds]))

@@ -1,7 +1,7 @@
 prism-biquad start-up from a supply ramp
 
 * blocks wired as in prism_biquad, so that the kick reaches nbias
-XBIAS vdd 0 vdd vdd vdd 0 nbias pbias bias_cgm
+XBIAS vdd 0 vdd vdd vdd 0 nbias pbias iref_p iref_n bias_cgm
 XIN 0 iin a input_buffer
 XCORE vdd 0 a c nbias pbias biquad
 XADD vdd 0 c a iout pbias out_adder

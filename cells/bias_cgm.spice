@@ -1,5 +1,5 @@
 * Constant-gm bias
-.subckt bias_cgm vdd vss trim0 trim1 trim2 trim3 nbias pbias
+.subckt bias_cgm vdd vss trim0 trim1 trim2 trim3 nbias pbias iref_p iref_n
 
 * beta multiplier, K = 4
 * Every device is built of the N_A and P_B units (two gates each) that the core's
@@ -22,6 +22,13 @@ XMP1A nbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48
 XMP1B nbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMP2A pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMP2B pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* reference pins for a second filter section, one unit each, about 5 uA at the default code
+* Left open, each copy falls out of saturation and draws nothing.
+XMRPA iref_p pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMRPB iref_p pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMRNA iref_n nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRNB iref_n nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * start-up
 * weak pull-up, three pMOS in series

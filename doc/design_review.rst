@@ -355,3 +355,58 @@ The drawn bias, buffer, adder and macro, the bias masters and P_C built from the
      - a planted fault that proved nothing
      - The start-up fault now ties the pull-up gates to vdd in the schematic and the layout alike.
      - Faults check of the models configuration (startup_pullup_gates_vdd caught by row startup).
+
+Review of the macro landing and of the margins plan
+---------------------------------------------------
+
+Entries 48 to 51 come from the review of the landed macro, which ran ``.ci/run`` on a fresh clone with an empty HOME and the whole extracted macro at 36 trimmed supply and temperature ends. Entries 52 to 55 come from one fresh reviewer who read the plan for the margins and the integration of the macro against the rest of the plan and the landed cells, by reading only. The figures in the column "Failing case" are those of the landed macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 22 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - The LEF gave ``vdd`` as a 1 by 3.84 um rectangle of metal 4 and ``vss`` as one side of the metal 3 ring, with metal 4 blocked over the whole macro, so a chip's power grid had nowhere to strap.
+     - integration
+     - Each supply's pin is its whole ring on one layer, at least 2 um wide and 100 um long, as the datasheet's section "Macro" gives.
+     - The macro configuration's LEF check. The macro picture, which shows the supply pins.
+   * - 49
+     - f0_drift read -14.22 % at slow_cold, 125 C, 2.97 V at the picked code, 0.78 % inside its band, split into the resistor's -6.5 %, the sensor's share of X2 -4.7 % and a supply-dependent mirror term -2.8 %.
+     - a binding row without margin
+     - Three routes were tried on the schematic: longer nMOS state pairs, a smaller share through more X2 current, and a cascode on the X2 output copy. None reached the aim of 13.5 % within the supply, offset and headroom limits, so the circuit keeps its present share and mirrors, and the row stays met within its 15 % (design note "Drift margin", three attempts).
+     - Row f0_drift (drift command, every block extracted, full run).
+   * - 50
+     - trimmed_dc_gain read -0.627 dB at the same end, 0.17 dB inside its band, most of it the sensor's 200 kohm dividing against the input diode's 1/gm of about 9 kohm.
+     - a binding row with thin margin
+     - The input diode and its copy are four times as wide at the same length, eight two-gate units of 7.5 um each, drawn common-centroid. The bench load keeps its size.
+     - Rows dc_gain, dc_gain_mismatch, trimmed_dc_gain, trimmed_gain, function_typical and function_corners (full run). The buffer configuration's row buffer_dc_gain with the buffer extracted.
+   * - 51
+     - The README's fault table named ``startup_injector_drain``, which the drawn bias had replaced by ``startup_pullup_gates_vdd``. The noise stretch had risen from 12.80 to 13.56 nA with C1 of four units.
+     - a stale published table, a stretch row further off
+     - The README's table names the five faults that the configurations list, with the configuration of each. Each drift attempt prints its noise beside its drift.
+     - pytest compares the README's fault table with the configurations' fault lists. The stretch row noise (full run) and the drift attempt notes.
+   * - 52
+     - A smaller sensor share of X2 makes the trim step at the low-conductance codes larger (about 7.2 to 8.2 % at codes 11 to 13 for a share of 0.1), so the picked code could sit 4.1 % off and miss f0_trimmed.
+     - a binding row at risk
+     - The share is not cut, because the share-cut attempt missed the supply aim, so the ladder keeps its size.
+     - Rows f0_trimmed at the three corners and trim_step (trim command, full run).
+   * - 53
+     - The fourth-order budget doubled the second section's X2 at a third of its cost, since every added uA also flows in the B diode and in P_C. The cascade would draw about 430 uA against its 400 uA row.
+     - the mode's supply row fails as planned
+     - The mode's plan keeps the first section's X2 current in the second section and halves its swing with an adder of ratio 4. The first section's supply at tt stays at most 200 uA.
+     - Row supply_current at tt for the first section (dc bench, full run). The mode's supply and THD rows (mode4_supply, mode4_thd) are not built yet and stand in the pending list under the fourth-order cascade.
+   * - 54
+     - Raising P_C with X2's widths doubled at the same length would take the offset sigma from 222 to about 254 nA.
+     - a binding row at risk
+     - The adopted circuit leaves X2's current alone. The share-cut attempt, which raised it, was not taken. The widened input mirror moves the 300-sample sigma by about 2 %, but the 30-sample row's draw reads above the 245 nA aim, which three further attempts did not reach (design note "Offset sigma aim").
+     - Row offset_sigma (dc bench, 30 mismatch samples, full run). The 300-sample dc run named in the design note, outside CI.
+   * - 55
+     - The macro had no pin for the second section's reference, so that section would need its own beta multiplier and would track the trim only as well as two ladders match.
+     - the mode's ratio row and its plan fail
+     - The macro gains ``iref_p``, one P_B unit on pbias sourcing, and ``iref_n``, one N_A unit on nbias sinking, about 5 uA each at the default code, labelled at the macro's edge and carried into the LEF. Left open, each copy carries no current.
+     - The iref bench, which prints each pin's current into a diode of one unit at the three corners and the filter's figures with the pins open and loaded. LVS and the LEF check of the macro configuration.

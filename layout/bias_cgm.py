@@ -8,8 +8,8 @@ from units import RES_HEAD, RES_LENGTH, Drawing, device, resistor, row, row_leng
 
 # matched rows: finger width, length, each unit's drain (None for a dummy), gate
 K_ROW = (5.0, 20, [None, "pbias", "pbias", "pbias", "pbias", None], "nbias")
-MASTER_ROW = (5.0, 20, [None, "nbias", None], "nbias")
-MIRROR_ROW = (12.0, 16, [None, "nbias", "pbias", None], "pbias")
+MASTER_ROW = (5.0, 20, [None, "nbias", "iref_n", None], "nbias")
+MIRROR_ROW = (12.0, 16, [None, "nbias", "pbias", "iref_p", None], "pbias")
 
 # ladder strips from the bottom: (instance, left net, right net)
 LADDER = [("dummy", "vss", "vss"),
@@ -33,18 +33,19 @@ BITS = [3, 2, 1, 0]
 ROW_X = 8.0
 K_Y = 4.0
 ROW_Y = 14.5
-MIRROR_GAP = 4.0
+MIRROR_X = 102.05
+MIRROR_Y = 25.0
 NWELL_MARGIN = 1.5
-COLUMNS = {"nbias": 2.5, "pbias": 4.0}
+COLUMNS = {"iref_n": 1.0, "nbias": 2.5, "pbias": 4.0, "iref_p": 5.5}
 LADDER_X = 10.0
-LADDER_Y = 33.0
+LADDER_Y = 44.4
 LADDER_PITCH = 1.6
 LEVEL_PITCH = 1.0
 SWITCH_GAP = 6.5
-SWITCH_Y = 34.5
-INVERTER_Y = 44.0
+SWITCH_Y = 45.9
+INVERTER_Y = 55.4
 BIT_PITCH = 6.0
-TOP = 61.5
+TOP = 72.9
 
 
 def via_stack(draw, x, y, top="met3"):
@@ -70,7 +71,7 @@ def wire(draw, layer, x1, y1, x2, y2, width):
 
 
 def matched_rows(draw, mirror_x, drops):
-    """K row, nbias master and PU mirror, their tracks joined to the columns and to the drops from the switch area."""
+    """K row, nbias master and PU mirror with the reference copies, tracks joined to the columns and the switch area's drops."""
     k_length, master_length = row_length(*K_ROW), row_length(*MASTER_ROW)
     mirror_right = mirror_x + row_length(*MIRROR_ROW)
 
@@ -79,15 +80,15 @@ def matched_rows(draw, mirror_x, drops):
     k_tracks, _ = row(draw, "n", ROW_X, K_Y, *K_ROW, (ROW_X - 0.5, ROW_X + k_length + 0.5), tap=False)
     tap_strip(draw, "n", ROW_X - 2.0, ROW_X + k_length + 0.5, K_Y - 2.4)
     master_tracks, _ = row(draw, "n", ROW_X, ROW_Y, *MASTER_ROW, (ROW_X - 2.0, ROW_X + master_length + 0.5))
-    mirror_tracks, _ = row(draw, "p", mirror_x, ROW_Y, *MIRROR_ROW, (mirror_x - 0.5, mirror_right + 0.5))
-    draw.box("nwell", mirror_x - NWELL_MARGIN, ROW_Y - 2.5, mirror_right + NWELL_MARGIN, ROW_Y + MIRROR_ROW[0] + 1.5)
+    mirror_tracks, _ = row(draw, "p", mirror_x, MIRROR_Y, *MIRROR_ROW, (mirror_x - 0.5, mirror_right + 0.5))
+    draw.box("nwell", mirror_x - NWELL_MARGIN, MIRROR_Y - 2.5, mirror_right + NWELL_MARGIN, MIRROR_Y + MIRROR_ROW[0] + 1.5)
     print(f"bias_cgm: K row {k_length:.2f} um, master row {master_length:.2f} um, mirror row {mirror_x:.2f} to {mirror_right:.2f} um")
 
     # join tracks to the columns on met2, the mirror's on to the drops
     spans = {net: [] for net in COLUMNS}
     for tracks in (k_tracks, master_tracks, mirror_tracks):
         for net, (y, xs) in tracks.items():
-            end = max(xs + [drops[net][0]]) if tracks is mirror_tracks else max(xs)
+            end = max(xs + [drops[net][0]]) if tracks is mirror_tracks and net in drops else max(xs)
             draw.box("met2", COLUMNS[net] - 0.3, y - 0.2, end + 0.3, y + 0.2)
             draw.via2(COLUMNS[net], y)
             spans[net].append(y)
@@ -213,16 +214,17 @@ def main():
     draw = Drawing(cell)
 
     # plan the floor from the row lengths
+    # The mirror row is stacked over the master row against the right edge, so that its rail
+    # reaches the vdd column and the block keeps the core's width.
     master_length = row_length(*MASTER_ROW)
-    mirror_x = ROW_X + master_length + MIRROR_GAP
-    right = snap(mirror_x + row_length(*MIRROR_ROW) + NWELL_MARGIN + 1.0)
+    right = snap(MIRROR_X + row_length(*MIRROR_ROW) + NWELL_MARGIN + 1.0)
     vss_x, vdd_x = right - 0.75, right - 2.25
     rail_y = ROW_Y - 1.1
 
     heads, left_vss, right_vss = ladder(draw)
     ref_x = right_vss + 1.5
     drops = switches(draw, snap(ref_x + SWITCH_GAP), heads, right_vss, right, vss_x, vdd_x)
-    matched_rows(draw, mirror_x, drops)
+    matched_rows(draw, MIRROR_X, drops)
 
     # run vss below the K row, tie the master rail to it and to the ladder's dummies
     vss_y = K_Y - 2.65
@@ -255,8 +257,8 @@ def main():
     for net, x in (("vss", vss_x), ("vdd", vdd_x)):
         draw.box("met3", x - 0.25, 0.0, x + 0.25, TOP)
         draw.label("met3", net, x, TOP - 0.5)
-    via_stack(draw, vdd_x, rail_y)
-    draw.box("hvi", 0.0, 0.0, right, ROW_Y + MIRROR_ROW[0] + 3.0)
+    via_stack(draw, vdd_x, MIRROR_Y - 1.1)
+    draw.box("hvi", 0.0, 0.0, right, MIRROR_Y + MIRROR_ROW[0] + 3.0)
 
     path = pathlib.Path("build/gds/bias_cgm.gds")
     path.parent.mkdir(parents=True, exist_ok=True)

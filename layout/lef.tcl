@@ -32,13 +32,14 @@ if {[catch {
     for {set index [port first]} {$index != -1} {set index [port $index next]} {
         lappend ports [port $index name]
     }
-    if {$ports ne {vdd vss iin iout trim0 trim1 trim2 trim3}} {
+    if {$ports ne {vdd vss iin iout trim0 trim1 trim2 trim3 iref_p iref_n}} {
         fail "the ports of prism_biquad are '$ports'"
     }
 
     # mark the supplies and the pin directions
     foreach {name use class} {vdd power inout vss ground inout iin signal input iout signal output
-                              trim0 signal input trim1 signal input trim2 signal input trim3 signal input} {
+                              trim0 signal input trim1 signal input trim2 signal input trim3 signal input
+                              iref_p signal output iref_n signal output} {
         port $name use $use
         port $name class $class
     }

@@ -8,6 +8,7 @@ import klayout.lay as lay
 
 # drawn layers kept in the picture: wells, diffusion, poly, metals and the MIM plate
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44)}
+PINS = {(68, 16), (69, 16), (70, 16), (71, 16), (72, 16)}
 SCALE_BARS = [10, 20, 50, 100, 200, 500, 1000]
 
 # text and margins, in pixels of the picture
@@ -39,16 +40,24 @@ def spread(places, gap):
 
 
 def pins_by_side(cell):
-    """The top cell's labels, each on the side of the cell's box that it lies nearest."""
+    """The top cell's pins, each named once at its label nearest the cell's edge, on that side."""
     box = cell.dbbox()
-    sides = {"left": [], "right": [], "bottom": [], "top": []}
+    nearest = {}
     for index in cell.layout().layer_indexes():
         for shape in cell.shapes(index).each():
             if shape.is_text():
                 point = db.DPoint(shape.dtext.x, shape.dtext.y)
                 distance = {"left": point.x - box.left, "right": box.right - point.x,
                             "bottom": point.y - box.bottom, "top": box.top - point.y}
-                sides[min(distance, key=distance.get)].append((shape.text_string, point))
+                side = min(distance, key=distance.get)
+                # Ties go to the side listed first, so that a ring's pin is named on the left.
+                rank = (distance[side], list(distance).index(side))
+                name = shape.text_string
+                if name not in nearest or rank < nearest[name][0]:
+                    nearest[name] = (rank, side, point)
+    sides = {"left": [], "right": [], "bottom": [], "top": []}
+    for name, (_, side, point) in nearest.items():
+        sides[side].append((name, point))
     return sides
 
 
@@ -99,10 +108,14 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.set_config("ruler-color", "#000000")
+    # fill the pin shapes solid, so that the supply rings stand out as the pins they are
     node = view.begin_layers()
     while not node.at_end():
         if not node.current().has_children():
-            node.current().visible = (node.current().source_layer, node.current().source_datatype) in SHOWN
+            source = (node.current().source_layer, node.current().source_datatype)
+            node.current().visible = source in SHOWN or source in PINS
+            if source in PINS:
+                node.current().dither_pattern = 0
         node.next()
 
     # size the picture to the cell, with room for the pin names and the scale bar

@@ -14,6 +14,10 @@ LEAVES = ["bias_cgm", "input_buffer", "biquad", "out_adder"]
 RING_WIDTH = 2.0
 RING_GAP = 1.0
 RING_CLEARANCE = 2.0
+RING_VIA_SPACE = 0.6
+
+# pin shapes, which give Magic's LEF pins their extent
+PIN_LAYERS = {"met4": (71, 16)}
 
 # channel left of the blocks, nets from the blocks outward
 CHANNEL = ["pbias", "nbias", "c", "a"]
@@ -23,9 +27,10 @@ CHANNEL_PITCH = 1.5
 BIAS_GAP = 4.5
 ROW_GAP = 4.0
 CORE_GAP = 3.5
-BIAS_TRACKS = {"nbias": 1.0, "pbias": 2.5}
+BIAS_TRACKS = {"nbias": 1.0, "iref_p": 1.75, "pbias": 2.5, "iref_n": 3.25}
 A_TRACK = 1.5
 EDGE_REACH = 3.0
+CROSSING_VIA = 0.9
 
 # wires and via pads, and the spacing kept to foreign metal
 WIDTH = {"met1": 0.32, "met2": 0.4, "met3": 0.5, "met4": 0.5}
@@ -114,6 +119,11 @@ class Macro:
     def label(self, layer, text, x, y):
         self.draw.label(layer, text, x, y)
 
+    def pin(self, layer, net, box):
+        """A pin shape over metal already drawn, labelled at its centre."""
+        self.cell.shapes(self.layout.layer(*PIN_LAYERS[layer])).insert(box)
+        self.label(layer, net, box.center().x, box.center().y)
+
 
 def read_leaves(layout):
     leaves = {}
@@ -129,16 +139,24 @@ def read_leaves(layout):
 
 
 def ring(macro, net, left, bottom, right, top):
-    """One supply ring: met3 sides, met4 top and bottom, via3 at the corners."""
+    """One supply ring, whole on met4 and labelled as its pin, with met3 under its sides for the blocks' ties."""
     width = RING_WIDTH
-    macro.box("met3", net, left, bottom, left + width, top)
-    macro.box("met3", net, right - width, bottom, right, top)
-    macro.box("met4", net, left, bottom, right, bottom + width)
-    macro.box("met4", net, left, top - width, right, top)
+    sides = [db.DBox(left, bottom, right, bottom + width), db.DBox(left, top - width, right, top),
+             db.DBox(left, bottom + width, left + width, top - width), db.DBox(right - width, bottom + width, right, top - width)]
+    for side in sides:
+        macro.box("met4", net, side.left, side.bottom, side.right, side.top)
+
+    # stitch the met3 sides to the met4 above them
     shapes = macro.cell.shapes(macro.layout.layer(*LAYERS["via3"]))
     for x in (left, right - width):
-        for y in (bottom, top - width):
-            fill_vias(shapes, db.DBox(x, y, x + width, y + width), 0.2, 0.2, 0.2)
+        macro.box("met3", net, x, bottom, x + width, top)
+        fill_vias(shapes, db.DBox(x, bottom, x + width, top), 0.2, RING_VIA_SPACE, 0.2)
+
+    # label every side as a pin
+    # The four pin shapes must not overlap: Magic's lef write drops a pin shape that overlaps one
+    # already written for the same port.
+    for side in sides:
+        macro.pin("met4", net, side)
 
 
 def tie_supply(macro, leaf, net, x_ring):
@@ -242,7 +260,7 @@ def main():
         macro.wire("met3", net, point.x, 0.0, point.x, point.y)
         macro.label("met3", net, point.x, 0.5)
 
-    # lift nbias and pbias from the bias into the channel
+    # lift nbias and pbias from the bias into the channel, and the reference pins out to the left edge
     for net, offset in BIAS_TRACKS.items():
         _, point = bias.port(net, "met3")
         if point.y < bias_box.top - EDGE_REACH:
@@ -251,8 +269,12 @@ def main():
         level = bias_box.top + offset
         macro.wire("met3", net, point.x, point.y, point.x, level)
         macro.via(net, point.x, level, "met2", "met3")
-        macro.wire("met2", net, columns[net], level, point.x, level)
-        macro.via(net, columns[net], level, "met2", "met3")
+        if net in columns:
+            macro.wire("met2", net, columns[net], level, point.x, level)
+            macro.via(net, columns[net], level, "met2", "met3")
+        else:
+            macro.wire("met2", net, 0.0, level, point.x, level)
+            macro.label("met2", net, 0.5, level)
 
     # bring the ports on the blocks' left edges out to their channel columns
     a_level = row_top + A_TRACK
@@ -285,21 +307,22 @@ def main():
     macro.wire("met3", "a", point.x, a_level, point.x, point.y)
     macro.via("a", point.x, a_level, "met2", "met3")
 
-    # run iin and iout out through the right edge, iout over the buffer
-    _, iout = adder.port("out")
-    if iout.y - WIDTH["met2"] / 2 < buffer_box.top + SPACING["met2"]:
-        fail(f"iout at {iout.y:.2f} um would cross the input buffer, whose top is at {buffer_box.top:.2f} um")
-    for leaf, port, net in ((buffer, "iin", "iin"), (adder, "out", "iout")):
-        x, y = to_met2(macro, net, leaf, port)
-        macro.wire("met2", net, x, y, right, y)
-        macro.label("met2", net, right - 0.5, y)
+    # run iin out through the right edge
+    x, y = to_met2(macro, "iin", buffer, "iin")
+    macro.wire("met2", "iin", x, y, right, y)
+    macro.label("met2", "iin", right - 0.5, y)
 
-    # label the supplies on the left edge, vdd through a met4 tab over the vss ring
-    tab_y = core_box.center().y
-    macro.via("vdd", left_rings["vdd"], tab_y, "met3", "met4")
-    macro.wire("met4", "vdd", 0.0, tab_y, left_rings["vdd"], tab_y, 1.0)
-    macro.label("met4", "vdd", 0.5, tab_y)
-    macro.label("met3", "vss", left_rings["vss"], tab_y - core_box.height() / 4)
+    # run iout over the buffer on met3, back on met2 through the rings
+    # The buffer holds no met3, so iout crosses it there. The rings' sides are met3 and met4, so
+    # iout drops to met2 in the clearance between the buffer and the vdd ring.
+    x, y = to_met2(macro, "iout", adder, "out")
+    up, down = buffer_box.left - CROSSING_VIA, buffer_box.right + CROSSING_VIA
+    macro.wire("met2", "iout", x, y, up, y)
+    macro.via("iout", up, y, "met2", "met3")
+    macro.wire("met3", "iout", up, y, down, y)
+    macro.via("iout", down, y, "met2", "met3")
+    macro.wire("met2", "iout", down, y, right, y)
+    macro.label("met2", "iout", right - 0.5, y)
 
     # check and write
     check_clearances(macro)

@@ -24,7 +24,7 @@ REPLICAS = {
     "XHEAD_LOSSLESS_MNF": ("int_lossless", "XMNF"),
     "XHEAD_LOSSLESS_MNO": ("int_lossless", "XMNO"),
     "XHEAD_LOSSLESS_MPB": ("int_lossless", "XMPB1A"),
-    "XHEAD_BUFFER_MC": ("input_buffer", "XMC"),
+    "XHEAD_BUFFER_MC": ("input_buffer", "XMC1A"),
     "XHEAD_ADDER_MPC": ("out_adder", "XMPC1"),
     "XHEAD_ADDER_MPF": ("out_adder", "XMPF1A"),
     "XHEAD_ADDER_MPO": ("out_adder", "XMPO1A"),

@@ -140,6 +140,75 @@ def test_margin_needs_a_limit():
         datasheet_table.margin(1.0)
 
 
+# Margin in percent
+
+@pytest.mark.parametrize("low, high, value, known", [
+    (-15.0, 15.0, 13.25, 1.75 / 30 * 100),
+    (-15.0, 15.0, -12.5, 2.5 / 30 * 100),
+    (95.0, 105.0, 104.0, 10.0),
+    (95.0, 105.0, 94.0, -10.0),
+    (None, 300.0, 232.1, 67.9 / 300 * 100),
+    (None, 12.0, 12.8, -0.8 / 12 * 100),
+    (None, -36.0, -44.0, 8.0 / 36 * 100),
+    (None, -36.0, -30.0, -6.0 / 36 * 100),
+    (1.3, None, 1.343, 0.043 / 1.3 * 100),
+    (1.3, None, 1.2, -0.1 / 1.3 * 100),
+])
+def test_margin_percent_of_known_values(low, high, value, known):
+    percent = datasheet_table.margin_percent(value, low, high)
+    print(f"{low} to {high}, {value}: {percent:.6f} %")
+    assert percent == pytest.approx(known, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 1.0), (0.8, -0.8), (None, 0.0), (0.0, None), (None, None)])
+def test_margin_percent_needs_a_base(low, high):
+    with pytest.raises(TableError):
+        datasheet_table.margin_percent(0.5, low, high)
+
+
+@pytest.mark.parametrize("low, high, worst, known", [
+    (-15.0, 15.0, {"tt": (-12.0, "a"), "slow_cold": (-12.5, "b"), "fast_hot": (13.25, "c")}, "fast_hot"),
+    (-15.0, 15.0, {"tt": (-14.0, "a"), "slow_cold": (9.0, "b"), "fast_hot": (13.25, "c")}, "tt"),
+    (95.0, 105.0, {"tt": (100.0, "a"), "slow_cold": (96.5, "b"), "fast_hot": (103.0, "c")}, "slow_cold"),
+    (None, 1.0, {"tt": (0.31, "a"), "slow_cold": (0.28, "b"), "fast_hot": (0.39, "c")}, "fast_hot"),
+    (1.3, None, {"tt": (1.354, "a"), "slow_cold": (1.343, "b"), "fast_hot": (1.359, "c")}, "slow_cold"),
+    (None, 6.0, {"tt": (5.9, "a"), "slow_cold": (7.27, "b"), "fast_hot": (6.1, "c")}, "slow_cold"),
+])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_row_margin_is_the_smallest_over_corners(low, high, worst, known, reverse):
+    corners = ["tt", "slow_cold", "fast_hot"]
+    if reverse:
+        corners.reverse()
+        worst = dict(reversed(worst.items()))
+    percent, corner = datasheet_table.row_margin(worst, corners, low, high)
+    assert corner == known
+    assert percent == pytest.approx(datasheet_table.margin_percent(worst[known][0], low, high), rel=1e-12)
+    assert all(percent <= datasheet_table.margin_percent(value, low, high) for value, _ in worst.values())
+
+
+def test_row_margin_keeps_the_first_corner_of_a_tie():
+    worst = {"tt": (-12.0, "a"), "fast_hot": (12.0, "b")}
+    assert datasheet_table.row_margin(worst, ["tt", "fast_hot"], -15.0, 15.0) == (pytest.approx(10.0), "tt")
+    assert datasheet_table.row_margin(worst, ["fast_hot", "tt"], -15.0, 15.0) == (pytest.approx(10.0), "fast_hot")
+
+
+def test_row_margin_needs_a_value():
+    with pytest.raises(TableError):
+        datasheet_table.row_margin({}, ["tt"], -15.0, 15.0)
+
+
+def test_margin_waits_for_every_required_corner(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    corners, typical, specs, layouts = datasheet_table.read_config("tests/cases/datasheet_config.toml")
+    values = datasheet_table.read_values("tests/cases/datasheet_run/spec/values.csv", corners)
+
+    # drop the fast_hot value, the row's worst
+    values["peaking"] = [entry for entry in values["peaking"] if entry[0] != "fast_hot"]
+    rows = {row[0]: row for row in datasheet_table.table_rows(corners, typical, specs, values, layouts)}
+    assert rows["peaking"][2:7] == ["0.31", "0.28", "not measured", "dB", "not measured"]
+    assert rows["startup"][6] == "10.0 % (fast_hot)"
+
+
 def test_condition_in_words():
     assert datasheet_table.condition("slow_cold temp=125.0 vdd=2.97", "slow_cold") == "125 C, 2.97 V"
     assert datasheet_table.condition("tt sample 25", "tt") == "sample 25"
@@ -179,18 +248,25 @@ def test_table_from_cases(tmp_path):
     assert "SIGNOFF OPEN" in text
     assert "Do not edit it by hand" in text
 
+    assert "percent of the band (max - min)" in text and "percent of the limit's magnitude" in text
+    assert "A negative margin means" in text
+
     rows = {row[0]: row[1:] for row in table_cells(text)}
-    assert rows["Row"] == ["Limit", "tt", "slow_cold", "fast_hot", "Unit", "Bench", "Source"]
+    assert rows["Row"] == ["Limit", "tt", "slow_cold", "fast_hot", "Unit", "Margin", "Bench", "Source"]
     assert rows["f0_drift"] == ["+/-15", "-12 (125 C, 2.97 V)", "-12.5 (125 C, 2.97 V)",
-                                "13.25 (-40 C, 3.63 V)", "%", "drift", "extracted layout"]
-    assert rows["dc_gain_mismatch"][1:4] == ["-0.47 (sample 2)", "not required", "not required"]
+                                "13.25 (-40 C, 3.63 V)", "%", "5.8 % (fast_hot)", "drift", "extracted layout"]
+    assert rows["dc_gain_mismatch"][1:6] == ["-0.47 (sample 2)", "not required", "not required", "dB",
+                                             "20.6 % (tt)"]
     assert rows["offset_sigma"][1] == "232.1 (sigma of 3 samples)"
-    assert rows["peaking"][:4] == ["at most 1", "0.31", "0.28", "0.39"]
-    assert rows["startup"][:4] == ["95 to 105", "100", "96.5", "104"]
-    assert rows["model_f0"] == ["+/-3", "not measured", "not measured", "not measured", "%", "model", "model"]
-    assert rows["noise (stretch)"][:4] == ["at most 12", "12.8", "not required", "not required"]
+    assert rows["offset_sigma"][5] == "22.6 % (tt)"
+    assert rows["peaking"][:6] == ["at most 1", "0.31", "0.28", "0.39", "dB", "61.0 % (fast_hot)"]
+    assert rows["startup"][:6] == ["95 to 105", "100", "96.5", "104", "%", "10.0 % (fast_hot)"]
+    assert rows["model_f0"] == ["+/-3", "not measured", "not measured", "not measured", "%", "not measured",
+                                "model", "model"]
+    assert rows["noise (stretch)"][:6] == ["at most 12", "12.8", "not required", "not required", "nA",
+                                           "-6.7 % (tt)"]
     assert rows["trim_span_up"] == ["at least 1.3", "1.354 (27 C, 3.3 V)", "1.343 (27 C, 3.3 V)",
-                                    "1.359 (27 C, 3.3 V)", "", "trim", "extracted layout"]
+                                    "1.359 (27 C, 3.3 V)", "", "3.3 % (slow_cold)", "trim", "extracted layout"]
     assert list(rows)[1:] == ["f0_drift", "dc_gain_mismatch", "offset_sigma", "peaking", "startup",
                               "model_f0", "noise (stretch)", "trim_span_up"]
 
@@ -290,6 +366,7 @@ def test_offset_table_rejects_bad_logs(tmp_path, damage, message):
 
 @pytest.mark.parametrize("case, message", [
     ("datasheet_values_garbled.csv", "is not a number"),
+    ("datasheet_values_nan.csv", "is not finite"),
     ("datasheet_values_short.csv", "3 values at slow_cold, expected 4"),
     ("datasheet_values_unknown_corner.csv", "does not begin with a corner"),
     ("datasheet_values_wrong_header.csv", "header"),
@@ -320,6 +397,23 @@ def test_table_needs_its_markers_once_in_order(tmp_path, page):
     assert result.returncode != 0
     assert "must hold the lines" in result.stderr
     assert out.read_text() == page
+
+
+@pytest.mark.parametrize("case, message", [
+    ("datasheet_config_zero_limit.toml", "row offset_drift has its one limit at 0"),
+    ("datasheet_config_flat_band.toml", "row supply_ratio has min 1.0 not below max 1.0"),
+    ("datasheet_config_reversed_band.toml", "row gain_flat has min 0.8 not below max -0.8"),
+    ("datasheet_config_text_limit.toml", "row settle_time has a max of '3.0'"),
+    ("datasheet_config_nan_limit.toml", "row thd_tone has a max of nan"),
+])
+def test_table_rejects_limits_without_a_margin(tmp_path, case, message):
+    out = tmp_path / "datasheet.rst"
+    out.write_text(PAGE)
+    result = run_script("datasheet_table.py", "--config", f"tests/cases/{case}",
+                        "--values", "tests/cases/datasheet_run/spec/values.csv", "--out", str(out))
+    assert result.returncode != 0
+    assert "error" in result.stderr and message in result.stderr
+    assert out.read_text() == PAGE
 
 
 def test_table_needs_the_run_report(tmp_path):

@@ -34,7 +34,7 @@ Every port on a block's left edge leaves on met2 at its label, runs to its net's
      - bias ``pbias``, adder ``pbias``, core ``pbias``
      - as nbias, one track higher
 
-The vss ring is outside, the vdd ring inside, each 2 um wide with a 1 um gap, on met3 along the sides and met4 along the top and bottom, with via3 at the corners. The core's and the adder's met1 tap rings are tied at their supply labels by a via1 and a met2 stub to the left rings, the buffer's vss ring to the right vss ring, and the bias's met3 supply columns run down onto the bottom of both rings through via3. The macro adds no tap, so vss stays the only substrate tie, and every thick-oxide marker is the blocks' own.
+The vss ring is outside, the vdd ring inside, each 2 um wide with a 1 um gap and whole on met4, with met3 under the left and right sides for the blocks' ties and via3 between the two (design note "Supply pins in the LEF abstract"). The core's and the adder's met1 tap rings are tied at their supply labels by a via1 and a met2 stub to the left rings, the buffer's vss ring to the right vss ring, and the bias's met3 supply columns run down onto the bottom of both rings through via3. The macro adds no tap, so vss stays the only substrate tie, and every thick-oxide marker is the blocks' own.
 
 Before it writes the GDS, the script checks every strap against the metal of the blocks and of the other nets on the same layer (0.3 um on met1 and met2, 0.4 um on met3 and met4). A strap that comes near a shape of a block other than its own port fails the script with both boxes printed, which is how you find out that a block's port has moved behind other wiring. The check sees no missing via, so an open shows only in LVS (design note "Open between the adder's feedback and node A").
 
@@ -48,11 +48,11 @@ Pins
      - layer
      - edge
    * - vdd
-     - met4 tab from the vdd ring over the vss ring
-     - left
+     - met4, the whole inner ring
+     - every side
    * - vss
-     - met3 of the vss ring
-     - left
+     - met4, the whole outer ring
+     - every side
    * - iin
      - met2
      - right
@@ -62,6 +62,9 @@ Pins
    * - trim0 to trim3
      - met3
      - bottom
+   * - iref_p, iref_n
+     - met2
+     - left
 
 Every strap is clipped to the vss ring's outer edge, so the pins end on the macro's outline (design note "Pin wires past the macro's edge").
 
@@ -77,7 +80,7 @@ LEF abstract and picture
 Sign-off
 --------
 
-With the blocks as committed when this was written (the core 269.63 by 358.70 um), the macro measures 301.26 by 477.33 um (0.1438 mm2). ``signoff run signoff/prism_biquad_macro.toml`` ends SIGNOFF PASS.
+With the blocks as committed when this was last written (the core 269.63 by 358.70 um, the input buffer 71.33 by 58.40 um and the bias 269.06 by 72.90 um), the macro measures 301.26 by 512.00 um (0.1542 mm2). ``signoff run signoff/prism_biquad_macro.toml`` ends SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -87,10 +90,10 @@ With the blocks as committed when this was written (the core 269.63 by 358.70 um
    * - DRC
      - no error in the PDK's KLayout deck and in Magic's full rules
    * - LVS
-     - 113 devices and 8 ports match, in the schematic's port order
+     - 160 devices and 10 ports match, in the schematic's port order
    * - LEF
-     - size, 8 pins and no metal outside a PIN or OBS
+     - size, 10 pins and no metal outside a PIN or OBS
    * - macro_peaking (at most 1.0 dB)
-     - 0.030 dB at tt, 0.027 dB at slow_cold, 0.039 dB at fast_hot
+     - 0.027 dB at tt, 0.023 dB at slow_cold, 0.035 dB at fast_hot
 
-The ac bench of this configuration leaves out the estimated wire loads between the blocks, because the macro's extraction holds the real ones (4878 fF of wiring in all, the MIM array's included). At the default code the extracted macro runs at 969 kHz (tt), 855 kHz (slow_cold) and 1111 kHz (fast_hot).
+The ac bench of this configuration leaves out the estimated wire loads between the blocks, because the macro's extraction holds the real ones (5246 fF of wiring in all, the MIM array's included).

@@ -22,13 +22,13 @@ Every block is drawn, and the whole filter is one macro with a LEF abstract. Eve
 
 | block | ports | contents |
 |---|---|---|
-| `bias_cgm` | vdd vss trim0 trim1 trim2 trim3 nbias pbias | nMOS beta multiplier (K = 4) on a res_high_po conductance ladder, start-up branch, the nbias and pbias diode masters built from the N_A and P_B units |
-| `input_buffer` | vss iin out | nMOS mirror 1:1, sinks the sensor current from node A |
+| `bias_cgm` | vdd vss trim0 trim1 trim2 trim3 nbias pbias iref_p iref_n | nMOS beta multiplier (K = 4) on a res_high_po conductance ladder, start-up branch, the nbias and pbias diode masters built from the N_A and P_B units, and one P_B and one N_A unit copy of the reference for the pins `iref_p` and `iref_n` |
+| `input_buffer` | vss iin out | nMOS mirror 1:1 of sixteen 7.5 um gates each side, sinks the sensor current from node A |
 | `int_lossy` | vdd vss in out nbias | pMOS diode at A, copy into the nMOS state diode X1 with C1, copy out, N_A sink (20 uA) |
 | `int_lossless` | vdd vss in out pbias | the same pair with C2 at X2, the loss-cancelling copy of X2 into B, P_B source (20 uA) |
 | `out_adder` | vdd vss in fb out pbias | pMOS diode at C (5 uA), P_C source (20 uA), copies of ratio 2 to node A and to `iout` |
 | `biquad` | vdd vss in out nbias pbias | int_lossy and int_lossless, drawn as one core |
-| `prism_biquad` | vdd vss iin iout trim0 trim1 trim2 trim3 | the whole filter, drawn as one macro |
+| `prism_biquad` | vdd vss iin iout trim0 trim1 trim2 trim3 iref_p iref_n | the whole filter, drawn as one macro |
 
 The trim pins are static 3.3 V CMOS levels. Code 0 gives the highest f0 and code 15 the lowest, and the default code is 0111 (trim2, trim1 and trim0 high), the code that tt picks. The code for a part is picked at 27 C and 3.3 V from an ac sweep of the 16 codes. The adder diode carries half of the sensor bias and its copies have a ratio of 2, so most of the state current X2 tracks the bias and f0 follows the trim across the full span.
 
@@ -89,15 +89,15 @@ Both plots are written by `benches/plot_main.py` from the tt runs of `make main`
 
 ## Layout
 
-Each block is drawn by a short klayout.db script in `layout/` into `build/gds/CELL.gds` (`make layout`), from the unit devices of `layout/units.py`: the two-gate nMOS and pMOS units (source, gate, drain, gate, source), the tap strip and ring, the MIM unit and one straight res_high_po strip. Every mirror device is built from equal two-gate units with its source on the rail, each diode is interleaved with its copies along one row with a common centroid, and every row ends in a dummy unit wholly on its rail. Thick oxide covers every device, and vss is the only substrate tie.
+Each block is drawn by a short klayout.db script in `layout/` into `build/gds/CELL.gds` (`make layout`), from the unit devices of `layout/units.py`: the two-gate nMOS and pMOS units (source, gate, drain, gate, source), the tap strip and ring, the MIM unit and one straight res_high_po strip. Every mirror device is built from equal two-gate units with its source on the rail, each diode is interleaved with its copies about a common centroid, and every row ends in a dummy unit wholly on its rail. Thick oxide covers every device, and vss is the only substrate tie.
 
 | block | script | drawn as |
 |---|---|---|
 | biquad | `layout/biquad.py` | ABBA rows for the mirror pairs, ABCCBA for the int_lossless diode, loss-cancelling and output copies, N_A and P_B as rows of their units, and C1 and C2 in an 8 by 8 MIM array above the transistors, with C1 the 2 by 2 square at its centre, C2 around it and dummy units with both plates on vss at its edge |
-| bias_cgm | `layout/bias_cgm.py` | the master row and the K row from the N_A unit (the K row on `ref` as its common source, with its dummies on `ref`), the PU mirror from the P_B unit, and the trim ladder of 16 straight strips with each branch symmetric about the centre, a dummy strip at each end and the series joins on metal 1 |
-| input_buffer | `layout/input_buffer.py` | diode and copy interleaved ABBA |
+| bias_cgm | `layout/bias_cgm.py` | the master row and the K row from the N_A unit (the K row on `ref` as its common source, with its dummies on `ref`), the PU mirror and the `iref_p` copy from the P_B unit, the `iref_n` copy in the master row, and the trim ladder of 16 straight strips with each branch symmetric about the centre, a dummy strip at each end and the series joins on metal 1 |
+| input_buffer | `layout/input_buffer.py` | diode and copy, eight units each, in four rows alternating ABBA and BAAB about one common centroid |
 | out_adder | `layout/out_adder.py` | diode, feedback and output copies interleaved 1:2:2 about the diode, P_C as a row of P_B units, in its own n-well |
-| prism_biquad | `layout/prism_biquad.py` | the four blocks placed and joined by straight straps on metal 1 to 3, a vdd and vss ring on metal 3 and 4, nothing over the MIM array but its own leads, the ports labelled at the macro's edge |
+| prism_biquad | `layout/prism_biquad.py` | the four blocks placed and joined by straight straps on metal 1 to 3, a vdd and a vss ring of metal 4 (metal 3 under the sides), each ring the whole of its supply pin in the LEF, nothing over the MIM array but its own leads, the other ports labelled at the macro's edge |
 
 Magic writes the macro's LEF abstract `build/lef/prism_biquad.lef` (`make lef`, script `layout/lef.tcl`), and `layout/plot_layout.py` writes the picture below from the macro's GDS (`make layout-plot`). Neither GDS nor LEF is committed.
 
@@ -111,13 +111,13 @@ Magic writes the macro's LEF abstract `build/lef/prism_biquad.lef` (`make lef`, 
 
 Five faults are planted in copies of the project by `signoff run`, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug.
 
-| fault | slip | caught by |
-|---|---|---|
-| startup_injector_drain | the start-up injector's drain on ref instead of pbias | row startup, at every corner |
-| layout_c1_extra_unit | a fifth unit typed into C1's square in the core's layout script | LVS of the drawn core |
-| ladder_join_wrong_strip | one series join of the trim ladder drawn on the wrong strip | LVS of the drawn bias |
-| loss_copy_half | the loss-cancelling copy of int_lossless sized as half its diode, in the schematic and the layout alike | row loss_residue, at every corner |
-| model_node_c_lag_missing | the node-C lag left out of the Verilog-A model | row model_f0 |
+| fault | listed in | slip | caught by |
+|---|---|---|---|
+| startup_pullup_gates_vdd | `signoff/prism_biquad.toml` | the gates of the start-up pull-up stack tied to vdd instead of vss, in the schematic and the layout alike | row startup, at every corner |
+| layout_c1_extra_unit | `signoff/prism_biquad_core.toml` | a fifth unit typed into C1's square in the core's layout script | LVS of the drawn core |
+| ladder_join_wrong_strip | `signoff/prism_biquad_bias.toml` | one series join of the trim ladder drawn on the wrong strip | LVS of the drawn bias |
+| loss_copy_half | `signoff/prism_biquad.toml` | the loss-cancelling copy of int_lossless sized as half its diode, in the schematic and the layout alike | row loss_residue, at every corner |
+| model_node_c_lag_missing | `signoff/prism_biquad.toml` | the node-C lag left out of the Verilog-A model | row model_f0 |
 
 There is no logic in this design, so the specification's logic rows and logic fault do not apply, and signoff's logic, liberty, arcs and reference checks report not applicable.
 
@@ -141,7 +141,7 @@ Pass the tests (pytest of the measurement code, the drawn blocks, the macro and 
 python3 -m pip install scipy pytest matplotlib && make test
 ```
 
-`.ci/run` installs the same packages, runs the main command and then the test command, and prints its wall time. To run one bench at one corner while you work, use `make BENCH CORNER=...`, for example `make step CORNER=slow_cold`. The benches are `ac`, `dc`, `tran`, `step`, `startup`, `trim`, `drift` and `noise`, and `signoff sim signoff/prism_biquad.toml model` (or `core`) runs the model bench.
+`.ci/run` installs the same packages, runs the main command and then the test command, and prints its wall time. To run one bench at one corner while you work, use `make BENCH CORNER=...`, for example `make step CORNER=slow_cold`. The benches are `ac`, `dc`, `tran`, `step`, `startup`, `trim`, `drift`, `noise` and `iref`, and `signoff sim signoff/prism_biquad.toml model` (or `core`) runs the model bench.
 
 These targets run outside CI and write the pages that hold their figures:
 
@@ -167,4 +167,4 @@ These targets run outside CI and write the pages that hold their figures:
 | `tests/` | pytest tests of the measurement code, with hand-made inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the crossings, the system records, design-failure notes and the plots |
 
-The benches drive `iin` from the sensor's Norton model (10 uA and signal, 200 kohm in parallel with 1 pF, returned to the pin's operating point) and load `iout` with a diode-connected nMOS sized as the input diode. The settling band is 1 % of the step (10 nA), which is tighter than 1 % of the 11 uA final value.
+The benches drive `iin` from the sensor's Norton model (10 uA and signal, 200 kohm in parallel with 1 pF, returned to the pin's operating point) and load `iout` with a diode-connected nMOS of w 30 and l 5, which stands for the next stage. The settling band is 1 % of the step (10 nA), which is tighter than 1 % of the 11 uA final value.
