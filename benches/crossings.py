@@ -8,10 +8,12 @@ import subprocess
 import sys
 import tomllib
 
-import datasheet_table
-import trim
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "doc", "scripts"))
+
+import datasheet_table  # noqa: E402
+import trim  # noqa: E402
+
 CONFIG = "signoff/prism_biquad.toml"
 LIMITS = "signoff/prism_biquad.limits.toml"
 NAME = "xing_crossings"

@@ -10,10 +10,13 @@ import sys
 import time
 
 import measure
-import model_fit
 import trim
 
 ROOT = trim.ROOT
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import model_fit  # noqa: E402
+
 CELLS = os.path.join(ROOT, "cells")
 BENCHES = os.path.join(ROOT, "benches")
 
@@ -322,8 +325,8 @@ def read_dc(log, label):
 
 # Parameters from the block responses
 
-def core_parameters(folder, label):
-    """Fit the core at its ports, the held feedback removed."""
+def core_parameters(folder, label, band=()):
+    """Fit the core at its ports, the held feedback removed, over the fit's own band unless given one."""
     def response(run, probe):
         return read_response(folder, label, run, probe)
 
@@ -332,7 +335,7 @@ def core_parameters(folder, label):
     drawn = -(1 - CORE_FEEDBACK * bench)
     _, v_in = response("transfer", "v(k_in)")
     g_a, c_a = model_fit.admittance(freq, (1 - CORE_FEEDBACK * bench) / v_in)
-    e, t1, t2, tau_b, worst = model_fit.core(freq, open_loop, c_a / g_a)
+    e, t1, t2, tau_b, worst = model_fit.core(freq, open_loop, c_a / g_a, *band)
     _, v_x1 = response("transfer", "v(x1)")
     _, v_x2 = response("transfer", "v(x2)")
     _, held = response("port", "i(vkout)")

@@ -244,7 +244,7 @@ The Verilog-A model, the model bench, its fits and the error budget were read by
 Review of the drawn core, the model and the datasheet
 -----------------------------------------------------
 
-The landed drawn core, model and datasheet were read as at a design review, CI was rerun on a clean clone, the main command and the documents' make targets were run on a fresh clone with an empty HOME, and the tran, step and start-up decks were rerun at slow_cold with every core device probed. The plans for the whole macro and for the fourth-order mode were then read by one fresh reviewer. Entries 31 to 36 come from the review of the landed design, entry 37 from the review of the macro plan, and entries 38 to 41 from the review of the fourth-order plan, which is not built yet.
+The landed drawn core, model and datasheet were read as at a design review, CI was rerun on a clean clone, the main command and the documents' make targets were run on a fresh clone with an empty HOME, and the tran, step and start-up decks were rerun at slow_cold with every core device probed. The plans for the whole macro and for the fourth-order mode were then read by one fresh reviewer. Entries 31 to 36 come from the review of the landed design, entry 37 from the review of the macro plan, and entries 38 to 41 from the review of the fourth-order plan, which was not built then.
 
 .. list-table::
    :header-rows: 1
@@ -293,23 +293,23 @@ The landed drawn core, model and datasheet were read as at a design review, CI w
    * - 38
      - In second-order mode an unbiased lossless integrator of the second section would hold its own current for hundreds of microseconds through its loss-cancelling loop, and reach the output.
      - fails the second-order mode and the mode change
-     - Steer with series pMOS switches, turn every source of the second section off and clamp its states to vss. The mode-change bench prints the reference and the first section's X2 beside ``iout``.
-     - Not built yet (the fourth-order cascade stands in the pending list).
+     - Steer with series pMOS switches, turn every source of the second section off and clamp its states to vss. The mode-change bench prints the reference and the first section's X2 beside ``iout``. As built, the second section's bias masters stay fed (entry 56).
+     - Rows mode2_dc_gain, mode2_peaking, mode2_supply and mode_change (full run of ``signoff/prism_biquad4.toml``). The planted fault section2_x2_clamp_on_b, caught by row mode2_supply.
    * - 39
      - Gating the second section's sources on the first section's bias lines would share their charge and kick the first section and its reference on every toggle.
      - the first section would not stay untouched
      - The second section has its own bias lines with diode masters fed by unit copies of the reference.
-     - Not built yet.
+     - Row mode_change and the mode-change bench's printed reference and X2 excursions (full run).
    * - 40
      - Two equal sections make the same H2 with nearly the same phase, so their harmonics add in amplitude and the cascade misses the THD limit at slow_cold.
      - misses the cascade's THD row
-     - The second section runs its X2 at twice the current.
-     - Not built yet.
+     - The second section runs its X2 at twice the current. Superseded by entry 53: X2 keeps the first section's current and the second section's adder has a ratio of 4.
+     - Row mode4_thd at every code and corner (full run).
    * - 41
      - The second cutoff is not a count of units, because the fixed gate loads and node lags do not scale, so proportional counts miss the ratio and let Q fall at the low codes.
      - fails the ratio row at codes 2 and 3
      - Each code's counts are picked from an ac run of the second section with its real loads, and rows hold the ratio and Q at every code.
-     - Not built yet.
+     - Rows mode4_ratio and mode4_q (full run). The picking runs in design note "Capacitor counts of section 2".
 
 Review of the drawn blocks and the macro
 ----------------------------------------
@@ -399,7 +399,7 @@ Entries 48 to 51 come from the review of the landed macro, which ran ``.ci/run``
      - The fourth-order budget doubled the second section's X2 at a third of its cost, since every added uA also flows in the B diode and in P_C. The cascade would draw about 430 uA against its 400 uA row.
      - the mode's supply row fails as planned
      - The mode's plan keeps the first section's X2 current in the second section and halves its swing with an adder of ratio 4. The first section's supply at tt stays at most 200 uA.
-     - Row supply_current at tt for the first section (dc bench, full run). The mode's supply and THD rows (mode4_supply, mode4_thd) are not built yet and stand in the pending list under the fourth-order cascade.
+     - Row supply_current at tt for the first section (dc bench, full run). Rows mode4_supply and mode4_thd (full run of ``signoff/prism_biquad4.toml``).
    * - 54
      - Raising P_C with X2's widths doubled at the same length would take the offset sigma from 222 to about 254 nA.
      - a binding row at risk
@@ -410,3 +410,59 @@ Entries 48 to 51 come from the review of the landed macro, which ran ``.ci/run``
      - the mode's ratio row and its plan fail
      - The macro gains ``iref_p``, one P_B unit on pbias sourcing, and ``iref_n``, one N_A unit on nbias sinking, about 5 uA each at the default code, labelled at the macro's edge and carried into the LEF. Left open, each copy carries no current.
      - The iref bench, which prints each pin's current into a diode of one unit at the three corners and the filter's figures with the pins open and loaded. LVS and the LEF check of the macro configuration.
+
+Review of the fourth-order mode as built
+----------------------------------------
+
+The fourth-order mode changed its architecture while it was built: the second section's bias masters stay fed in second order, P_C takes a filtered line of its own, X2 has a start-up branch and the adder a share copy. One fresh reviewer read the changed architecture, the new cells, benches and configuration, the capacitor-count note and the logs of one full run, by reading only and without simulating. Entries 56 to 62 come from that review, entry 63 from the trim-code runs that followed it. Figures in the column "Fix" come from ``signoff sim`` runs of the bench named, section 1 extracted and section 2 a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 22 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - The plan turned the second section's bias masters off in second order. The first circuit did so, and each toggle then kicked section 1's reference by -12 to +17 %, because the macro's reference copies left saturation and their drains coupled into pbias and nbias.
+     - the first section would not stay untouched
+     - Both masters and the pcbias2 master stay fed in second order, and only N_A's line is switched. This costs about 15 uA in second order (design note "Section 2 mode change kicks section 1's reference"). The reviewer found the reason sound.
+     - Row mode_change and the bench's printed reference and X2 excursions. Row mode2_supply (full run).
+   * - 57
+     - The half-width master chain that feeds the filtered pcbias2 line is noisy, and P_C copies it sixteen times into node C, which reaches ``iout`` four times over above the second cutoff. The cascade's output noise read 26.9 nA at tt and code 0, most of it from the chain.
+     - a published figure far above the plan's 15 nA
+     - Eight MIM units bypass pcbias2 to vdd, which took the noise to 22.0 nA at tt (cascade_dc bench). The bypass moved the cutoff ratio by up to +4.9 %, so the capacitor counts were picked again.
+     - The cascade_dc bench's printed noise at tt (full run). Rows mode4_ratio and mode4_q.
+   * - 58
+     - The X2 start-up branch's threshold was stated as 33 to 44 % of X2's current, which no run gave, and by the width ratios it lets go near 5 uA. Its sense pair lies in other model bins than the X2 diode and P_B.
+     - a figure unverified
+     - The cell comment and the design note give the width-ratio estimate and say that it was not simulated on its own. The bins stay, because only a threshold depends on them. The note records the run without the branch, 39.3 us against 11.0 us at slow_cold and fc2 code 3.
+     - Row mode_change_code3 (full run).
+   * - 59
+     - The share gate's preset was a single nMOS with almost no overdrive at slow_cold and 2.97 V. After a change to fourth order, the share chain pulls the gate up while node C still sits near vdd, and the gate then settles through the chain's high resistance.
+     - the second cutoff settles slowly after a mode change
+     - A pMOS joins the preset as a transmission gate. The recharge during X2's start remains: the gate is 0.35 to 0.38 V from its settled offset 40 us after the rise at slow_cold, and the cutoff sits up to about 4 % low until it settles. The datasheet states this.
+     - The mode-change bench's printed share_shift_mv (no row). Design note "Section 2 cutoff drifts against section 1 over the trim codes".
+   * - 60
+     - The second-order mode of ``prism_biquad4`` is not the signed-off path, because its mode switch drops about 0.49 V from the output copy's headroom, and only its gain, peaking and supply have rows.
+     - a signed-off claim unproven for the cascade's second order
+     - Row iout_range holds the output's voltage range in both modes at 2.97 V. The trimmed rows, drift and offset of the second order are not rerun with the switch, which the datasheet lists as not covered.
+     - Rows iout_range, mode2_dc_gain (supply and temperature ends) and mode2_peaking (full run).
+   * - 61
+     - The start-up row reads only section 1's reference, no second-order power-up is run, and section 2's wire loads are estimates that hold about 8 % of C1 at code 0.
+     - weak checks
+     - None in this change. The bench's printed load current after the ramp shows section 2 running. Section 2's extraction waits for its layout, which stands in the pending list. The reviewer's case that a pin swap in ``prism_biquad4`` would pass the hand-built decks does not hold, because pytest compares both decks with the cell opened.
+     - Row mode4_startup. pytest of the mode-change and start-up decks against ``prism_biquad4``.
+   * - 62
+     - The architecture gave C2/C1 as 8 falling toward 5.5, some 110 to 130 units, an offset sigma near 330 nA and a supply near 365 uA, against 15.3 falling to 6.75, 186 array units and 16 more on the bias filter, bypass and share lines, and the runs' figures.
+     - published figures untrue
+     - The architecture gives the built counts and names the runs for the rest. The datasheet's section "Fourth-order mode" gives each figure once, from the run.
+     - The datasheet's cascade row table, written from the full run.
+   * - 63
+     - Section 2's Q rises at the low-bias trim codes, as section 1's does, to 0.81 at trim code 15 at tt, above the 0.76 that row mode4_q holds at the default code. Without the share copy the ratio drifts by 5 points between trim codes 0 and 15.
+     - margin risk where a fast part is trimmed low
+     - None. The share copy holds the ratio over the trim codes at this cost, and the cascade's peaking stays at most 0.30 dB. The design note "Section 2 cutoff drifts against section 1 over the trim codes" records both runs.
+     - The trim-code runs of that note, outside CI.
+

@@ -7,7 +7,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path[:0] = [os.path.join(ROOT, "model"), os.path.join(ROOT, "benches")]
 
 import budget  # noqa: E402
 import measure  # noqa: E402

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path[:0] = [os.path.join(ROOT, "model"), os.path.join(ROOT, "benches")]
 
 import measure  # noqa: E402
 import model  # noqa: E402

@@ -11,9 +11,9 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
+MODEL = ROOT / "model"
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-sys.path.insert(0, str(BENCHES))
+sys.path[:0] = [str(MODEL), str(ROOT / "benches")]
 
 import system  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -380,7 +380,7 @@ def test_sensor_record_is_seeded_and_within_range():
 def test_script_stops_on_bad_input(tmp_path, params, header, message):
     progress(f"script on {params} and {header}")
     result = subprocess.run(
-        [sys.executable, str(BENCHES / "system.py"), "--params", str(CASES / params), "--header",
+        [sys.executable, str(MODEL / "system.py"), "--params", str(CASES / params), "--header",
          str(CASES / header), "--run", str(tmp_path / "run"), "--doc", str(tmp_path / "system.rst"),
          "--plots", str(tmp_path)],
         capture_output=True, text=True, timeout=60)

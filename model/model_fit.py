@@ -160,3 +160,56 @@ def capacitance(freq, current, fmin=1e3, fmax=10e6):
     if not c > 0:
         raise MeasureError(f"capacitance is not positive ({c:.3g} F)")
     return c
+
+
+
+def node_admittance(freq, response, fmin=1e3, fmax=10e6):
+    """Fit y = g + sC + g_r s tau_r / (1 + s tau_r) + g_s / (1 + s tau_s) to a node's admittance.
+
+    Returns (g, c, g_r, tau_r, g_s, tau_s, worst_error). The rising term is a series RC branch, as
+    when a bias source's drain on the node couples into its own bias line, and the falling term a
+    conductance that acts only below 1 / (2 pi tau_s), as a copy whose gate follows the node
+    through a low-pass. worst_error is the largest relative error of the fit over the band.
+    """
+    s, y = _band(freq, response, fmin, fmax, least=12)
+    if np.any(y == 0):
+        raise MeasureError("admittance is zero at some frequency")
+    f = np.abs(s) / (2 * math.pi)
+    real = y.real
+    _, c_start = admittance(freq, response, max(fmin, 1e-2 * fmax), fmax)
+    g_start = float(np.min(real))
+    if not (g_start > 0 and c_start > 0):
+        raise MeasureError(f"admittance is not that of a loaded node (g {g_start:.3g} S, c {c_start:.3g} F)")
+
+    # start each term where the real part is halfway between its plateau and the least conductance
+    def start_of(excess, rising):
+        top = float(excess[-1] if rising else excess[0])
+        if not top > 1e-4 * g_start:
+            return 1e-4 * g_start, 1 / (2 * math.pi * math.sqrt(fmin * fmax))
+        half = np.flatnonzero(excess >= top / 2)
+        corner = f[half[0]] if rising else f[half[-1]]
+        return top, 1 / (2 * math.pi * corner)
+
+    lowest = int(np.argmin(real))
+    g_r, tau_r = start_of(np.where(np.arange(len(real)) >= lowest, real - g_start, 0.0), True)
+    g_s, tau_s = start_of(np.where(np.arange(len(real)) <= lowest, real - g_start, 0.0), False)
+    start = np.log([g_start, c_start, g_r, tau_r, g_s, tau_s])
+    floor = math.log(1e-6 * g_start)
+    lower = [start[0] - 3, start[1] - 3, floor, math.log(1e-10), floor, math.log(1e-7)]
+    upper = [start[0] + 3, start[1] + 3, start[0] + 3, math.log(1e-2), start[0] + 3, math.log(1.0)]
+
+    def fitted(values):
+        g, c, g_r, tau_r, g_s, tau_s = np.exp(values)
+        return g + s * c + g_r * s * tau_r / (1 + s * tau_r) + g_s / (1 + s * tau_s)
+
+    def residual(values):
+        error = fitted(values) / y - 1
+        return np.concatenate([error.real, error.imag])
+
+    result = optimize.least_squares(residual, np.clip(start, lower, upper), bounds=(lower, upper), x_scale="jac",
+                                    xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=4000)
+    if not result.success:
+        raise MeasureError(f"node admittance fit did not converge: {result.message}")
+    g, c, g_r, tau_r, g_s, tau_s = (float(value) for value in np.exp(result.x))
+    worst = float(np.max(np.abs(fitted(result.x) / y - 1)))
+    return g, c, g_r, tau_r, g_s, tau_s, worst

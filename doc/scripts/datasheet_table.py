@@ -14,8 +14,7 @@ import tomllib
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNER_WORD = re.compile(r"^(\w+)(?:$|[ ,])")
 UNITS = {"temp": "C", "vdd": "V"}
-BEGIN = ".. begin generated row table"
-END = ".. end generated row table"
+TABLE_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 MODEL_BEGIN = ".. begin generated model table"
 MODEL_END = ".. end generated model table"
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -178,10 +177,10 @@ def row_margin(worst, corners, low=None, high=None):
 
 
 def expected_count(spec):
-    """Values that signoff gives a row at each of its corners."""
-    if "samples" in spec:
-        return 1 if "statistic" in spec else spec["samples"]
+    """Values that signoff gives a row at each of its corners, one a sample (or statistic) and point of at."""
     count = 1
+    if "samples" in spec:
+        count = 1 if "statistic" in spec else spec["samples"]
     for value in spec.get("at", {}).values():
         count *= len(value) if isinstance(value, list) else 1
     return count
@@ -224,7 +223,12 @@ def limit_text(spec):
     return f"at least {number(low)}" if low is not None else f"at most {number(high)}"
 
 
-def table_rows(corners, typical, specs, values, layouts):
+def is_model_bench(bench):
+    return bench == "model" or bench.endswith("_model")
+
+
+def table_rows(corners, typical, specs, values, layouts, source=None):
+    """Rows of the table. source is the Source text of every row not judged on a model bench."""
     rows = []
     for spec in specs:
         name = spec["name"]
@@ -259,9 +263,14 @@ def table_rows(corners, typical, specs, values, layouts):
         else:
             margin_cell = "not measured"
 
-        source = "model" if bench == "model" else "extracted layout" if layouts else "schematic"
+        if is_model_bench(bench):
+            origin = "model"
+        elif source is not None:
+            origin = source
+        else:
+            origin = "extracted layout" if layouts else "schematic"
         label = f"{name} (stretch)" if spec.get("stretch") else name
-        rows.append([label, limit_text(spec), *cells, unit, margin_cell, bench, source])
+        rows.append([label, limit_text(spec), *cells, unit, margin_cell, bench, origin])
     return rows
 
 
@@ -339,7 +348,11 @@ def offset_rows(path, corners):
     return [f"{vdd:g} V" for vdd in supplies], rows
 
 
-def splice(path, lines, begin=BEGIN, end=END, also=()):
+def markers(name):
+    return f".. begin generated {name} table", f".. end generated {name} table"
+
+
+def splice(path, lines, begin, end, also=()):
     """Replace the lines between the begin and end markers of a page, which must hold each once.
 
     also holds more (lines, begin, end) blocks for the same page, which is written once, after
@@ -356,7 +369,7 @@ def splice(path, lines, begin=BEGIN, end=END, also=()):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the datasheet row table from a signoff run into its page.")
+    parser = argparse.ArgumentParser(description="Write a datasheet row table from a signoff run into its page.")
     parser.add_argument("--config", default="signoff/prism_biquad.toml", help="signoff configuration")
     parser.add_argument("--values", default="build/signoff/prism_biquad/spec/values.csv",
                         help="values.csv of 'signoff run' on the configuration")
@@ -364,17 +377,28 @@ def main():
                         "are written into the page's model table")
     parser.add_argument("--offset-log", help="output of 'make offset', whose dc lines are written into the page's "
                         "offset table")
+    parser.add_argument("--table", default="row",
+                        help="name of the table, whose lines '.. begin generated NAME table' and "
+                        "'.. end generated NAME table' enclose it in the page")
+    parser.add_argument("--source", help="text of the Source column for every row not judged on a model bench, "
+                        "instead of 'extracted layout' or 'schematic' taken from the configuration's cells")
     parser.add_argument("--out", default="doc/datasheet.rst",
-                        help="reStructuredText page whose generated row table is replaced")
+                        help="reStructuredText page whose generated table is replaced")
     args = parser.parse_args()
 
     try:
+        # the model and offset markers belong to --model-runs and --offset-log
+        if not TABLE_NAME.match(args.table) or args.table in ("model", "offset"):
+            raise TableError(f"--table {args.table!r} is not a table name of lower-case letters, digits and "
+                             "underscores other than model and offset")
+        if args.source is not None and not args.source.strip():
+            raise TableError("--source is empty")
         corners, typical, specs, layouts = read_config(args.config)
         values = read_values(args.values, corners)
         unknown = sorted(set(values) - {spec["name"] for spec in specs})
         if unknown:
             raise TableError(f"{args.values} holds rows that {args.config} lacks: {', '.join(unknown)}")
-        rows = table_rows(corners, typical, specs, values, layouts)
+        rows = table_rows(corners, typical, specs, values, layouts, args.source)
         report = os.path.join(os.path.dirname(os.path.dirname(args.values)), "report.json")
         note = run_note(report, args.values)
     except TableError as error:
@@ -383,15 +407,22 @@ def main():
 
     # splice the table into its page under its generated-file comment
     lines = [
-        f".. The table below is generated by benches/datasheet_table.py from {args.values}, the run",
+        f".. The table below is generated by doc/scripts/datasheet_table.py from {args.values}, the run",
         f"   'signoff run {args.config}' ({note}).",
         "   Do not edit it by hand, run 'make datasheet' instead.",
         "",
-        "The margin is the distance of the row's worst value from its nearest limit, taken over every corner,",
-        "supply and temperature end and sample of the row. It is given in percent of the band (max - min) for a",
-        "row with two limits, and in percent of the limit's magnitude for a row with one. A negative margin means",
-        "that the row fails, and a row that misses a required corner has no margin.",
-        "",
+    ]
+
+    # explain the margin once, in the row table
+    if args.table == "row":
+        lines += [
+            "The margin is the distance of the row's worst value from its nearest limit, taken over every corner,",
+            "supply and temperature end and sample of the row. It is given in percent of the band (max - min) for a",
+            "row with two limits, and in percent of the limit's magnitude for a row with one. A negative margin means",
+            "that the row fails, and a row that misses a required corner has no margin.",
+            "",
+        ]
+    lines += [
         *list_table(["Row", "Limit", *corners, "Unit", "Margin", "Bench", "Source"], rows),
         "",
     ]
@@ -399,7 +430,7 @@ def main():
         also = []
         if args.model_runs:
             also.append(([
-                ".. The table below is generated by benches/datasheet_table.py from the model bench's runs in",
+                ".. The table below is generated by doc/scripts/datasheet_table.py from the model bench's runs in",
                 f"   {args.model_runs}. Do not edit it by hand, run 'make datasheet' instead.",
                 "",
                 *list_table(["Corner", *(heading for heading, _, _ in MODEL_COLUMNS)], model_rows(args.model_runs, corners)),
@@ -408,17 +439,17 @@ def main():
         if args.offset_log:
             supplies, offsets = offset_rows(args.offset_log, corners)
             also.append(([
-                f".. The table below is generated by benches/datasheet_table.py from {args.offset_log}, the output",
+                f".. The table below is generated by doc/scripts/datasheet_table.py from {args.offset_log}, the output",
                 "   of 'make offset'. Do not edit it by hand, run 'make datasheet' instead.",
                 "",
                 *list_table(["Corner", *supplies], offsets),
                 "",
             ], OFFSET_BEGIN, OFFSET_END))
-        splice(args.out, lines, also=also)
+        splice(args.out, lines, *markers(args.table), also=also)
     except TableError as error:
         print(f"datasheet_table: error: {error}", file=sys.stderr)
         return 1
-    say(f"wrote {args.out}, {len(rows)} rows")
+    say(f"wrote {args.out}, {args.table} table of {len(rows)} rows")
     return 0
 
 

@@ -87,6 +87,16 @@ The output DC current also carries a systematic error, because every mirror copy
 
 Both plots are written by `benches/plot_main.py` from the tt runs of `make main` (every block extracted).
 
+## Fourth-order mode
+
+`prism_biquad4` (`cells/prism_biquad4.spice`) builds a fourth-order low-pass around the unchanged macro. Its pin `order4` selects second order (low) or fourth order (high), and `fc2_1`, `fc2_0` set the second section's cutoff to 1.00, 0.71, 0.50 or 0.35 times the first section's f0. Series pMOS switches steer the macro's output either to `iout` or into section 2, which repeats the integrator pair, the adder (at a ratio of 4) and the loss cancellation, with bias lines fed from the macro's `iref_p` and `iref_n` and capacitor units switched at their bottom plates. In second order section 2's states are clamped to vss and it carries no signal current. Section 2, its bias, the mode control and the steering switches are schematics, one block a file in `cells/`, and the capacitor arrays are written by `cells/section2_capacitors.py` from its count table.
+
+`signoff/prism_biquad4.toml` runs the cascade with the macro's four blocks extracted and holds it to rows of the project's own at the three corners: the cutoff ratio and section 2's Q at every code, the cascade's gain, peaking (also over 30 mismatch samples), THD and stop band, the supply in both modes, the output's voltage range, the mode change in both directions while running, start-up in fourth order, and the cascade model's f0 against the transistors'. Every row is met, and the datasheet's section "Fourth-order mode" gives the table, the ac curves at the four codes, the printed offset and noise, and the integration notes. In fourth order the supply lies above the second-order limit, and the offset sigma reaches it.
+
+`model/prism_biquad4.va` models the cascade from block runs of both sections, and `make cards` writes its fitted parameters at the three corners into `model/cards/`, so that a system simulation needs only ngspice and the compiled model.
+
+To run one cascade bench at one corner, use `make BENCH CORNER=...` with `cascade_ac`, `cascade_tone`, `cascade_dc`, `mode_change`, `cascade_startup` or `cascade_iout_range`, for example `make mode_change CORNER=slow_cold`.
+
 ## Layout
 
 Each block is drawn by a short klayout.db script in `layout/` into `build/gds/CELL.gds` (`make layout`), from the unit devices of `layout/units.py`: the two-gate nMOS and pMOS units (source, gate, drain, gate, source), the tap strip and ring, the MIM unit and one straight res_high_po strip. Every mirror device is built from equal two-gate units with its source on the rail, each diode is interleaved with its copies about a common centroid, and every row ends in a dummy unit wholly on its rail. Thick oxide covers every device, and vss is the only substrate tie.
@@ -105,11 +115,11 @@ Magic writes the macro's LEF abstract `build/lef/prism_biquad.lef` (`make lef`, 
 
 ## Model
 
-`model/prism_biquad.va` is a Verilog-A model of the whole filter, compiled by OpenVAF into `build/model/prism_biquad.osdi` (`make model`) and loaded by the configuration's `[spice] osdi` key. Its two states integrate with `ddt` on C1 and C2, each state diode follows its square law about its DC current, nodes A, B and C are first-order lags, and the pins present the input diode and the output copy, so the input and load poles form against the bench's sensor and load. The model bench (`benches/model.py model`) picks the code at 27 C and 3.3 V as the trim bench does, then characterises the flat core at its ports (held by a proportional current feedback of gain 0.2), the input buffer, the adder, one MIM unit and one bias resistor unit at the corner, fits them (`benches/model_fit.py`), and runs the model beside the transistor filter. Nothing is fitted to the whole filter. The datasheet's section "Model" gives its figures at each corner, `make budget` splits the model's f0 and Q errors into R, C, mirror, bias-share and loss terms, and `make system` runs the linearity, a long spectrum and a 1 ms sensor record on the model (page "System records on the model", `doc/system.rst`).
+`model/prism_biquad.va` is a Verilog-A model of the whole filter, compiled by OpenVAF into `build/model/prism_biquad.osdi` (`make model`) and loaded by the configuration's `[spice] osdi` key. Its two states integrate with `ddt` on C1 and C2, each state diode follows its square law about its DC current, nodes A, B and C are first-order lags, and the pins present the input diode and the output copy, so the input and load poles form against the bench's sensor and load. The model bench (`benches/model.py model`) picks the code at 27 C and 3.3 V as the trim bench does, then characterises the flat core at its ports (held by a proportional current feedback of gain 0.2), the input buffer, the adder, one MIM unit and one bias resistor unit at the corner, fits them (`model/model_fit.py`), and runs the model beside the transistor filter. Nothing is fitted to the whole filter. The datasheet's section "Model" gives its figures at each corner, `make budget` splits the model's f0 and Q errors into R, C, mirror, bias-share and loss terms, and `make system` runs the linearity, a long spectrum and a 1 ms sensor record on the model (page "System records on the model", `doc/system.rst`).
 
 ## Planted faults
 
-Five faults are planted in copies of the project by `signoff run`, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug.
+Six faults are planted in copies of the project by `signoff run`, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug.
 
 | fault | listed in | slip | caught by |
 |---|---|---|---|
@@ -118,6 +128,7 @@ Five faults are planted in copies of the project by `signoff run`, each a patch 
 | ladder_join_wrong_strip | `signoff/prism_biquad_bias.toml` | one series join of the trim ladder drawn on the wrong strip | LVS of the drawn bias |
 | loss_copy_half | `signoff/prism_biquad.toml` | the loss-cancelling copy of int_lossless sized as half its diode, in the schematic and the layout alike | row loss_residue, at every corner |
 | model_node_c_lag_missing | `signoff/prism_biquad.toml` | the node-C lag left out of the Verilog-A model | row model_f0 |
+| section2_x2_clamp_on_b | `signoff/prism_biquad4.toml` | section 2's X2 clamp typed onto node B instead of X2 | row mode2_supply, at tt |
 
 There is no logic in this design, so the specification's logic rows and logic fault do not apply, and signoff's logic, liberty, arcs and reference checks report not applicable.
 
@@ -135,7 +146,7 @@ Run the main job (the whole filter at tt with every block extracted, printing it
 python3 -m pip install scipy pytest matplotlib && make main
 ```
 
-Pass the tests (pytest of the measurement code, the drawn blocks, the macro and its LEF, the model, then `signoff run` on each configuration in `signoff/`, the pending list and the systematic offset):
+Pass the tests (pytest of the measurement code, the drawn blocks, the macro and its LEF, the model, then `signoff run` on each configuration in `signoff/`, the pending list, the systematic offset, and the cascade's offset sigma and noise, which have no row):
 
 ```
 python3 -m pip install scipy pytest matplotlib && make test
@@ -152,6 +163,9 @@ These targets run outside CI and write the pages that hold their figures:
 | `make system` | the model fitted at the three corners, and the system records at tt | `doc/system.rst` |
 | `make crossings` | the shortest bench of each block at the crossings of the corners; it exits non-zero when a figure is missed or a bench fails | `doc/crossings.rst` |
 | `make layout-plot` | the picture of the macro | `doc/plots/layout.png` |
+| `make datasheet-cascade` | the cascade's ac bench at tt, its plot, and its row table from the last `signoff run signoff/prism_biquad4.toml` (also part of `make datasheet`) | `doc/datasheet.rst`, section "Fourth-order mode", `doc/plots/cascade_ac.png` |
+| `make cards` | the cascade model bench at the three corners, then the model cards | `model/cards/` |
+| `make cascade-offset` | the cascade ac bench's 30 mismatch samples at tt, fc2 code 0, and the offset sigma of both modes | printed |
 
 `signoff sim` exits 1 on any missed row, trim_step and trimmed_overshoot among them, so `make datasheet` does not stop on it, but the plot script fails on a run that is missing or garbled.
 
@@ -159,12 +173,12 @@ These targets run outside CI and write the pages that hold their figures:
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block |
+| `cells/` | one SPICE subcircuit a block, and the generator of section 2's capacitor arrays |
 | `layout/` | the unit devices, one klayout.db script a block and one for the macro, the LEF script and the picture script |
-| `model/` | the Verilog-A model of the filter |
-| `benches/` | ngspice decks, their shared fixture and wire loads, the trim, drift and model commands, the error budget, the system records, the crossings, the datasheet scripts and the measurement code |
-| `signoff/` | the configurations of the whole filter, of each drawn block and of the macro, their copies of the locked limits and the pending list |
+| `model/` | the Verilog-A models of the filter and of the cascade, their fit, the model cards, the error budget and the system records |
+| `benches/` | ngspice decks, their shared fixture and wire loads, the trim, drift and model commands, the crossings and the measurement code |
+| `signoff/` | the configurations of the whole filter, of each drawn block, of the macro and of the fourth-order cascade, their copies of the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, with hand-made inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet, the design review table, the crossings, the system records, design-failure notes and the plots |
+| `doc/` | the datasheet, the design review table, the crossings, the system records, design-failure notes, the plots and, in `doc/scripts/`, the datasheet's plot and table scripts |
 
 The benches drive `iin` from the sensor's Norton model (10 uA and signal, 200 kohm in parallel with 1 pF, returned to the pin's operating point) and load `iout` with a diode-connected nMOS of w 30 and l 5, which stands for the next stage. The settling band is 1 % of the step (10 nA), which is tighter than 1 % of the 11 uA final value.
