@@ -1,6 +1,8 @@
 # prism-biquad
 
 CONFIG := signoff/prism_biquad.toml
+CONFIG4 := signoff/prism_biquad4.toml
+RUN4 := build/signoff/prism_biquad4/spec
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := ac dc tran step startup trim drift noise iref
@@ -57,7 +59,6 @@ signoff:
 
 # fourth-order figures with no row, from the last signoff run of the cascade: the offset sigma of
 # both modes over the ac bench's 30 samples at tt, and the output noise at tt, fc2 code 0
-RUN4 := build/signoff/prism_biquad4/spec
 cascade-printed:
 	@echo "prism_biquad4, printed with no row, from signoff run $(CONFIG4) at tt:"
 	@echo "fourth order:"; python3 benches/cascade_offset.py --runs $(RUN4)/cascade_ac --figure mode4_offset_na
@@ -123,7 +124,7 @@ datasheet: layout-plot budget offset datasheet-cascade
 datasheet-cascade: layout model
 	-signoff sim $(CONFIG4) cascade_ac --corner tt --samples 0 -j $(DATASHEET_JOBS)
 	python3 doc/scripts/cascade_plot.py --out doc/plots
-	python3 doc/scripts/datasheet_table.py --config $(CONFIG4) --values build/signoff/prism_biquad4/spec/values.csv \
+	python3 doc/scripts/datasheet_table.py --config $(CONFIG4) --values $(RUN4)/values.csv \
 	  --table cascade --source "section 1 extracted, section 2 schematic" --out doc/datasheet.rst
 
 # one bench at one corner, e.g. make step CORNER=slow_cold
@@ -131,7 +132,6 @@ $(BENCHES): layout model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # fourth-order cascade, one bench at one corner, e.g. make mode_change CORNER=slow_cold
-CONFIG4 := signoff/prism_biquad4.toml
 CASCADE_BENCHES := cascade_ac cascade_tone cascade_dc mode_change cascade_startup cascade_iout_range
 CASCADE_JOBS ?= 2
 

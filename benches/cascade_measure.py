@@ -162,14 +162,20 @@ def fit_lowpass_delay(freq, response, fmin, fmax):
 
 # Edges and settling
 
-def edges(time, signal, level):
-    """Times and directions (+1 rising, -1 falling) at which a signal crosses level."""
+def _record(time, signal):
+    """A transient record as float arrays, refused when short, unequal or not finite."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
         raise MeasureError("record needs at least 2 points and equal lengths")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
         raise MeasureError("record holds a non-finite value")
+    return time, signal
+
+
+def edges(time, signal, level):
+    """Times and directions (+1 rising, -1 falling) at which a signal crosses level."""
+    time, signal = _record(time, signal)
     above = signal > level
     found = []
     for index in np.flatnonzero(above[1:] != above[:-1]):
@@ -195,12 +201,7 @@ def settle_to_final(time, signal, event_time, stop_time, band_fraction=0.01, fin
     across that window, or leaves the band inside it, is refused. Returns
     (settle_s, final_value).
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
-        raise MeasureError("record needs at least 2 points and equal lengths")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("record holds a non-finite value")
+    time, signal = _record(time, signal)
     if not np.all(np.diff(time) > 0):
         raise MeasureError("record time is not strictly rising")
     if not band_fraction > 0:
