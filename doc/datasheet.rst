@@ -863,7 +863,7 @@ The rows below are the project's own, since the specification names the fourth-o
 Supply, offset and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-In fourth order the cascade draws 376.0 uA at tt, above the second-order limit of 300 uA, and its output offset sigma over the ac bench's 30 mismatch samples at tt is 297.6 nA, at the second-order limit of 300 nA and not below it by any margin that a 30-sample estimate can show. In second order it draws 201.1 uA, the macro's 186.2 uA plus section 2's bias masters, which stay fed so that a mode change does not disturb section 1's reference. Neither the supply nor the offset of the fourth order has a specification limit. The figures below come from the full run of ``signoff/prism_biquad4.toml`` (the cascade_dc bench, and the cascade_ac bench's 30 samples at fc2 code 0), which ``make test`` prints after the run (``make cascade-printed``).
+In fourth order the cascade draws 376.0 uA at tt, above the second-order limit of 300 uA, and its output offset sigma is 297.6 nA over the ac bench's 30 mismatch samples at tt, a low draw, since the fourth order's sigma lies above the second-order limit of 300 nA. In second order it draws 201.1 uA, the macro's 186.2 uA plus section 2's bias masters, which stay fed so that a mode change does not disturb section 1's reference. Neither the supply nor the offset of the fourth order has a specification limit. The figures below come from the full run of ``signoff/prism_biquad4.toml`` (the cascade_dc bench, and the cascade_ac bench's 30 samples at fc2 code 0), which ``make test`` prints after the run (``make cascade-printed``).
 
 .. list-table::
    :header-rows: 1
@@ -894,7 +894,7 @@ Over the same 30 samples, section 2's cutoff ratio has a sigma of 1.0 to 1.1 % a
 Mode change
 ~~~~~~~~~~~
 
-``order4`` is a static pin, but it may be changed while the filter runs. After either edge, ``iout`` comes within 1 % of its final value in at most 10.6 us at fast_hot with trim code 15 and 10.9 us at slow_cold with fc2 code 3 (row mode_change and mode_change_code3), and section 1's reference moves by under 0.4 %. Section 2's cutoff settles more slowly after ``order4`` rises. The gate of a DC-only share copy in its adder, which holds section 2's cutoff to section 1's over the trim codes, is pulled up while section 2 starts and then settles through a low-pass of some tens of Mohm. 40 us after the rise it is still 0.35 V from its settled level at slow_cold with fc2 code 3 and 0.11 V at fast_hot with trim code 15 (the bench's figure share_shift_mv), and until it settles section 2's cutoff sits up to about 4 % low. The settling was not simulated to its end. At slow_cold the gate's distance fell from 0.35 to 0.28 V between 40 and 89 us after the rise, a time constant near 0.2 ms, so allow about 1 ms after a change to fourth order before a measurement that needs the second cutoff.
+``order4`` is a static pin, but it may be changed while the filter runs. After either edge, ``iout`` comes within 1 % of its final value in at most 10.6 us at fast_hot with trim code 15 and 10.9 us at slow_cold with trim code 7 and fc2 code 3 (row mode_change and mode_change_code3), and longer at trim code 2, which slow_cold picks. Section 1's reference moves by under 0.4 %. Section 2's cutoff settles more slowly after ``order4`` rises. The gate of a DC-only share copy in its adder, which holds section 2's cutoff to section 1's over the trim codes, is pulled up while section 2 starts and then settles through a low-pass of some tens of Mohm. 40 us after the rise it is still 0.35 V from its settled level at slow_cold with fc2 code 3 and 0.11 V at fast_hot with trim code 15 (the bench's figure share_shift_mv), and until it settles section 2's cutoff sits up to about 4 % low. The settling was not simulated to its end. At slow_cold the gate's distance fell from 0.35 to 0.28 V between 40 and 89 us after the rise, a time constant near 0.2 ms, so allow about 1 ms after a change to fourth order before a measurement that needs the second cutoff.
 
 Integration
 ~~~~~~~~~~~

@@ -91,7 +91,7 @@ Both plots are written by `benches/plot_main.py` from the tt runs of `make main`
 
 `prism_biquad4` (`cells/prism_biquad4.spice`) builds a fourth-order low-pass around the unchanged macro. Its pin `order4` selects second order (low) or fourth order (high), and `fc2_1`, `fc2_0` set the second section's cutoff to 1.00, 0.71, 0.50 or 0.35 times the first section's f0. Series pMOS switches steer the macro's output either to `iout` or into section 2, which repeats the integrator pair, the adder (at a ratio of 4) and the loss cancellation, with bias lines fed from the macro's `iref_p` and `iref_n` and capacitor units switched at their bottom plates. In second order section 2's states are clamped to vss and it carries no signal current. Section 2, its bias, the mode control and the steering switches are schematics, one block a file in `cells/`, and the capacitor arrays are written by `cells/section2_capacitors.py` from its count table.
 
-`signoff/prism_biquad4.toml` runs the cascade with the macro's four blocks extracted and holds it to rows of the project's own at the three corners: the cutoff ratio and section 2's Q at every code, the cascade's gain, peaking (also over 30 mismatch samples), THD and stop band, the supply in both modes, the output's voltage range, the mode change in both directions while running, start-up in fourth order, and the cascade model's f0 against the transistors'. Every row is met, and the datasheet's section "Fourth-order mode" gives the table, the ac curves at the four codes, the printed offset and noise, and the integration notes. In fourth order the supply lies above the second-order limit, and the offset sigma reaches it.
+`signoff/prism_biquad4.toml` runs the cascade with the macro's four blocks extracted and holds it to rows of the project's own at the three corners: the cutoff ratio and section 2's Q at every code, the cascade's gain, peaking (also over 30 mismatch samples), THD and stop band, the supply in both modes, the output's voltage range, the mode change in both directions while running, start-up in fourth order, and the cascade model's f0 against the transistors'. Every row is met, and the datasheet's section "Fourth-order mode" gives the table, the ac curves at the four codes, the printed offset and noise, and the integration notes. In fourth order the supply lies above the second-order limit, and so does the offset sigma.
 
 `model/prism_biquad4.va` models the cascade from block runs of both sections, and `make cards` writes its fitted parameters at the three corners into `model/cards/`, so that a system simulation needs only ngspice and the compiled model.
 
